@@ -409,8 +409,9 @@ def run_calibration_logic(bench, codes):
     # The logic only needs each decision right to a few millivolts, so the tolerance is looser.
     sim.command("option reltol=2e-3")
     try:
-        # A 2 ns largest step: the decisions set the time points, and the quiet phases need few.
-        sim.command(f"tran 2n {rising[-1] + 1.5e-9:.4e}")
+        # A 0.1 ns largest step. With 2 ns the integration phase fell between time points and
+        # comparators decided up to 200 mV from their transitions, so the logic moved codes at rest.
+        sim.command(f"tran 0.1n {rising[-1] + 1.5e-9:.4e}")
         names = [f"trim{j}_{bit}" for j in range(COMPARATORS, 0, -1) for bit in (3, 2, 1, 0)]
         time_axis = sim.vector("time")
         columns = {name: sim.vector(f"v({name})") for name in names}
