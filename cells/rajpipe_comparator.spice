@@ -53,14 +53,18 @@ XMplaten2p platen2 trim2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 XMplaten2n platen2 trim2 railn vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ width follows the capacitor weight
 
 * trim capacitors, inp side
-XMtrimp0 platep0 sp platep0 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trim unit, 0.42 um2 of gate, about 3.5 fF in inversion
-XMtrimp1 platep1 sp platep1 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two units by width, one instance for one weight
-XMtrimp2 platep2 sp platep2 vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ four units by width
+* Long and narrow, because the overlap capacitance that a capacitor adds while it is off grows
+* with its width alone. Sized against the drawn cell, whose wiring adds about 7 fF to sp and sn.
+* With a 0.84 x 0.5 um unit the drawn cell stepped 9.5 to 12.6 mV at ss_cold, and a 1.5 um
+* length took the outer comparator's steps at ff_hot to 48 mV.
+XMtrimp0 platep0 sp platep0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim unit, 0.525 um2 of gate, about 4.4 fF in inversion
+XMtrimp1 platep1 sp platep1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=1.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two units by width, one instance for one weight
+XMtrimp2 platep2 sp platep2 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=1.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four units by width
 
 * trim capacitors, inn side
-XMtrimn0 platen0 sn platen0 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trim unit, 0.42 um2 of gate, about 3.5 fF in inversion
-XMtrimn1 platen1 sn platen1 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two units by width, one instance for one weight
-XMtrimn2 platen2 sn platen2 vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ four units by width
+XMtrimn0 platen0 sn platen0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim unit, 0.525 um2 of gate, about 4.4 fF in inversion
+XMtrimn1 platen1 sn platen1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=1.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two units by width, one instance for one weight
+XMtrimn2 platen2 sn platen2 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=1.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four units by width
 
 * sum-keeping capacitors
 * A capacitor that only adds to one side raises the total on both nodes code by code, and the
@@ -69,12 +73,12 @@ XMtrimn2 platen2 sn platen2 vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 
 * the steps grow towards the ends of the range; three eighths keeps them nearly even and takes
 * less capacitance off the integration nodes at code 0.
 * Their plates are the trim pins themselves: high, and off, when the bit is set.
-XMholdp0 trim0 sp trim0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three eighths of the trim capacitor of this bit
-XMholdp1 trim1 sp trim1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.375 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three eighths of the trim capacitor of this bit
-XMholdp2 trim2 sp trim2 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.375 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three eighths of the trim capacitor of this bit
-XMholdn0 trim0 sn trim0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three eighths of the trim capacitor of this bit
-XMholdn1 trim1 sn trim1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.375 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three eighths of the trim capacitor of this bit
-XMholdn2 trim2 sn trim2 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.375 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three eighths of the trim capacitor of this bit
+XMholdp0 trim0 sp trim0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three eighths of the trim capacitor of this bit
+XMholdp1 trim1 sp trim1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.94 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three eighths of the trim capacitor of this bit
+XMholdp2 trim2 sp trim2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.94 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three eighths of the trim capacitor of this bit
+XMholdn0 trim0 sn trim0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three eighths of the trim capacitor of this bit
+XMholdn1 trim1 sn trim1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.94 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three eighths of the trim capacitor of this bit
+XMholdn2 trim2 sn trim2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.94 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three eighths of the trim capacitor of this bit
 
 * output buffers
 XMbufpp dp lp vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives about 10 fF of DAC-switch logic in 0.1 ns; hvt, off through reset, 48 nA of leakage at ff_hot as standard Vt

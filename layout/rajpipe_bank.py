@@ -115,38 +115,101 @@ def contact_rows(bottom, top):
     return [first + i * CONTACT_PITCH for i in range(count)]
 
 
-def mosfet(cell, x, base, width, length):
+def mosfet(cell, x, base, width, length, gate="below", up=True):
     """One finger with its gate centred on x and its diffusion's bottom edge at base.
 
-    Returns the source and drain contact columns and the gate contact point. The implant,
-    well and npc are drawn per row. Every edge is taken from the gate's left edge on the grid,
-    so an odd length such as 0.375 keeps its exact size."""
+    Returns the source and drain contact columns and the gate contact point. The gate contact
+    sits below or above the diffusion, or is left out where the poly is linked to another
+    device. A column's point is its bottom end when its pin goes up and its top end otherwise.
+    The implant, well and npc are drawn per row. Every edge is taken from the gate's left edge
+    on the grid, so an odd length such as 0.375 keeps its exact size."""
     left = snap(x - length / 2)
     right = left + length
     gate_x = snap(x)
     base = snap(base)
     box(cell, DIFF, left - SD_EXTENSION, base, right + SD_EXTENSION, base + width)
-    gate_y = base - GATE_CONTACT
-    box(cell, POLY, left, gate_y, right, base + width + 0.13)
-    if length < 0.27:
-        box(cell, POLY, gate_x - 0.135, gate_y - 0.165, gate_x + 0.135, gate_y + 0.165)
+    gate_y = None
+    if gate == "below":
+        gate_y = base - GATE_CONTACT
+        box(cell, POLY, left, gate_y, right, base + width + 0.13)
+    elif gate == "above":
+        gate_y = base + width + GATE_CONTACT
+        box(cell, POLY, left, base - 0.13, right, gate_y)
     else:
-        box(cell, POLY, left, gate_y - 0.165, right, gate_y + 0.165)
-    square(cell, LICON, gate_x, gate_y, 0.17)
-    box(cell, LI, gate_x - 0.085, gate_y - 0.175, gate_x + 0.085, gate_y + 0.175)
-    square(cell, MCON, gate_x, gate_y, 0.17)
-    box(cell, MET1, gate_x - 0.13, gate_y - 0.145, gate_x + 0.13, gate_y + 0.145)
+        box(cell, POLY, left, base - 0.13, right, base + width + 0.13)
+    if gate_y is not None:
+        gate_contact(cell, gate_x, gate_y, left, right)
 
     rows = [snap(y) for y in contact_rows(base, base + width)]
     columns = []
     for cx in (left - 0.14, right + 0.14):
-        for y in rows:
-            square(cell, LICON, cx, y, 0.17)
-            square(cell, MCON, cx, y, 0.17)
-        box(cell, LI, cx - 0.085, rows[0] - 0.165, cx + 0.085, rows[-1] + 0.165)
-        box(cell, MET1, cx - 0.13, rows[0] - 0.145, cx + 0.13, rows[-1] + 0.145)
-        columns.append((cx, rows[0] - 0.145))
+        sd_contacts(cell, cx, rows)
+        columns.append((cx, rows[0] - 0.145 if up else rows[-1] + 0.145))
     return columns[0], columns[1], (gate_x, gate_y)
+
+
+def gate_contact(cell, x, y, left, right):
+    if right - left < 0.27:
+        box(cell, POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    else:
+        box(cell, POLY, left, y - 0.165, right, y + 0.165)
+    square(cell, LICON, x, y, 0.17)
+    box(cell, LI, x - 0.085, y - 0.175, x + 0.085, y + 0.175)
+    square(cell, MCON, x, y, 0.17)
+    box(cell, MET1, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+
+
+def sd_contacts(cell, x, rows):
+    for y in rows:
+        square(cell, LICON, x, y, 0.17)
+        square(cell, MCON, x, y, 0.17)
+    box(cell, LI, x - 0.085, rows[0] - 0.165, x + 0.085, rows[-1] + 0.165)
+    box(cell, MET1, x - 0.13, rows[0] - 0.145, x + 0.13, rows[-1] + 0.145)
+
+
+def comb(cell, left, base, width, length, fingers):
+    """Fingers on one diffusion from left, every contact column on the one net and every gate
+    contacted below. Returns the contact columns (bottom ends) and the gate contacts."""
+    pitch = length + 2 * 0.14
+    right = left + comb_width(length, fingers)
+    base = snap(base)
+    box(cell, DIFF, left, base, right, base + width)
+    rows = [snap(y) for y in contact_rows(base, base + width)]
+    gate_y = base - GATE_CONTACT
+    columns, gates = [], []
+    for finger in range(fingers):
+        gate_left = snap(left + SD_EXTENSION + finger * pitch)
+        box(cell, POLY, gate_left, gate_y, gate_left + length, base + width + 0.13)
+        gate_contact(cell, snap(gate_left + length / 2), gate_y, gate_left, gate_left + length)
+        gates.append((snap(gate_left + length / 2), gate_y))
+    for index in range(fingers + 1):
+        cx = snap(left + SD_EXTENSION + index * pitch - 0.14)
+        sd_contacts(cell, cx, rows)
+        columns.append((cx, rows[0] - 0.145))
+    return columns, gates
+
+
+def comb_width(length, fingers):
+    return 2 * SD_EXTENSION + fingers * length + (fingers - 1) * 0.28
+
+
+def gate_link(cell, x, bottom, top, contact_y, side):
+    """Poly from one device's gate up to another's straight above it. Between the two it runs
+    0.6 um to the side given (-1 left, +1 right), clear of the met1 strap on the drains, and is
+    contacted there at contact_y. Returns the contact point."""
+    line = snap(x + side * 0.6)
+    for y in (bottom + 0.1, top - 0.1):
+        box(cell, POLY, min(x, line) - 0.075, y - 0.1, max(x, line) + 0.075, y + 0.1)
+    box(cell, POLY, x - 0.075, bottom - 0.01, x + 0.075, bottom + 0.2)
+    box(cell, POLY, x - 0.075, top - 0.2, x + 0.075, top + 0.01)
+    box(cell, POLY, line - 0.075, bottom, line + 0.075, top)
+    box(cell, POLY, line - 0.135, contact_y - 0.165, line + 0.135, contact_y + 0.165)
+    square(cell, LICON, line, contact_y, 0.17)
+    box(cell, LI, line - 0.085, contact_y - 0.175, line + 0.085, contact_y + 0.175)
+    square(cell, MCON, line, contact_y, 0.17)
+    box(cell, MET1, line - 0.13, contact_y - 0.145, line + 0.13, contact_y + 0.145)
+    box(cell, NPC, line - 0.2, contact_y - 0.2, line + 0.2, contact_y + 0.2)
+    return line, contact_y
 
 
 def tap_strip(cell, kind, x0, x1, y, taken=()):
@@ -207,6 +270,12 @@ def mim(cell, x, y, width, length):
     box(cell, MET4, x - width / 2 + 0.195, y - length / 2 + 0.195, x + width / 2 - 0.195, y + length / 2 - 0.195)
 
 
+def shape(devices, entry):
+    if entry.startswith("dummy:"):
+        return {**devices[entry[6:]], "d": "vssa", "g": "vssa", "s": "vssa"}
+    return devices[entry]
+
+
 # rows and channels
 # A row holds single-finger devices side by side. Gates drop on met1 to met2 tracks in the
 # channel below the row, sources and drains rise to tracks in the channel above it. A net used
@@ -219,6 +288,9 @@ class Layout:
         self.channels = {}    # channel -> (bottom y, [track names])
         self.columns = {}     # net -> x
         self.track_y = {}     # (channel, net) -> y
+        self.sides = {}       # (channel, net) -> (y left of the axis, y right of it)
+        self.side_pins = {}   # (channel, net) -> [x]
+        self.straps = {}      # (channel, net) -> [(x, y)], drawn by the caller
 
     def channel(self, name, bottom, tracks):
         self.channels[name] = (bottom, tracks)
@@ -229,7 +301,19 @@ class Layout:
         return bottom + len(tracks) * TRACK_PITCH
 
     def pin(self, channel, net, x, y):
-        """A met1 column from (x, y) to the net's track in channel, with its via1."""
+        """A met1 column from (x, y) to the net's track in channel, with its via1. A net that
+        changes track at the axis takes the track of the side that x is on, and a strapped net
+        only notes where its pins start."""
+        if (channel, net) in self.straps:
+            self.straps[(channel, net)].append((x, y))
+            return
+        if (channel, net) in self.sides:
+            left, right = self.sides[(channel, net)]
+            track = left if x < 0 else right
+            box(self.cell, MET1, x - 0.13, y, x + 0.13, track + (0.16 if track > y else -0.16))
+            via1(self.cell, x, track)
+            self.side_pins.setdefault((channel, net), []).append(x)
+            return
         track = self.track_y[(channel, net)]
         reach = 0.16 if track > y else -0.16
         box(self.cell, MET1, x - 0.13, y, x + 0.13, track + reach)
@@ -238,46 +322,53 @@ class Layout:
 
     def row(self, devices, base, gate_channel, drain_channel, order):
         """Places order (device names, "dummy:NAME" for a dummy shaped like NAME, a number for
-        extra space) centred on x = 0, left to right.
-
-        Devices right of the axis have source and drain swapped, so the row is its own mirror image."""
-        def shape(entry):
-            if entry.startswith("dummy:"):
-                return {**devices[entry[6:]], "d": "vssa", "g": "vssa", "s": "vssa"}
-            return devices[entry]
-
+        extra space) centred on x = 0, left to right."""
         def width(entry):
             if isinstance(entry, float):
                 return entry - DEVICE_GAP
-            return shape(entry)["l"] + 2 * SD_EXTENSION
+            return shape(devices, entry)["l"] + 2 * SD_EXTENSION
 
         total = sum(width(entry) for entry in order) + DEVICE_GAP * (len(order) - 1)
         x = -total / 2
-        placed = []
+        centres = []
         for entry in order:
             size = width(entry)
-            centre = x + size / 2
+            if not isinstance(entry, float):
+                centres.append((entry, x + size / 2))
             x += size + DEVICE_GAP
-            if isinstance(entry, float):
-                continue
-            device = shape(entry)
+        return self.place(devices, base, gate_channel, drain_channel, centres)
+
+    def place(self, devices, base, gate_channel, drain_channel, centres, flip=False, linked=()):
+        """Devices at the given centres. Devices right of the axis have source and drain swapped,
+        so a symmetric row is its own mirror image. A flipped row has its gate contacts above, each
+        with its own npc, and its source and drain pins going down. Linked devices get no gate
+        contact."""
+        placed = []
+        for entry, centre in centres:
+            device = shape(devices, entry)
             finger_width = device["w"] / device.get("fingers", 1)
-            left, right, gate = mosfet(self.cell, centre, base, finger_width, device["l"])
+            gate = "none" if entry in linked else ("above" if flip else "below")
+            left, right, gate_point = mosfet(self.cell, centre, base, finger_width, device["l"], gate, not flip)
+            if flip and gate_point[1] is not None:
+                square(self.cell, NPC, gate_point[0], gate_point[1], 0.4)
             if centre > 1e-6:
                 left, right = right, left
             self.pin(drain_channel, device["s"], *left)
             self.pin(drain_channel, device["d"], *right)
-            self.pin(gate_channel, device["g"], *gate)
+            if gate_point[1] is not None:
+                self.pin(gate_channel, device["g"], *gate_point)
+            size = device["l"] + 2 * SD_EXTENSION
             placed.append((centre, size, finger_width, device))
         return placed
 
-    def implants(self, placed, base, kind):
+    def implants(self, placed, base, kind, flip=False):
         x0 = min(c - w / 2 for c, w, _, _ in placed)
         x1 = max(c + w / 2 for c, w, _, _ in placed)
         top = base + max(fw for _, _, fw, _ in placed)
         box(self.cell, NSDM if kind == "n" else PSDM, x0 - 0.13, base - 0.13, x1 + 0.13, top + 0.13)
-        gate_y = base - GATE_CONTACT
-        box(self.cell, NPC, x0, gate_y - 0.185, x1, gate_y + 0.185)
+        if not flip:
+            gate_y = base - GATE_CONTACT
+            box(self.cell, NPC, x0, gate_y - 0.185, x1, gate_y + 0.185)
         low = [(c, w, fw) for c, w, fw, device in placed if device["type"] == "nlvt"]
         if low:
             box(self.cell, LVTN, min(c - w / 2 for c, w, _ in low) - 0.18, base - 0.18,
@@ -358,18 +449,18 @@ COMPARATOR_DEVICES = [
     ("XMplaten1n", "n", 0.84, 0.15, "platen1", "trim1", "railn"),
     ("XMplaten2p", "p", 0.42, 0.15, "platen2", "trim2", "vddd"),
     ("XMplaten2n", "n", 1.68, 0.15, "platen2", "trim2", "railn"),
-    ("XMtrimp0", "n", 0.84, 0.5, "platep0", "sp", "platep0"),
-    ("XMtrimp1", "n", 1.68, 0.5, "platep1", "sp", "platep1"),
-    ("XMtrimp2", "n", 3.36, 0.5, "platep2", "sp", "platep2"),
-    ("XMtrimn0", "n", 0.84, 0.5, "platen0", "sn", "platen0"),
-    ("XMtrimn1", "n", 1.68, 0.5, "platen1", "sn", "platen1"),
-    ("XMtrimn2", "n", 3.36, 0.5, "platen2", "sn", "platen2"),
-    ("XMholdp0", "n", 0.42, 0.375, "trim0", "sp", "trim0"),
-    ("XMholdp1", "n", 0.84, 0.375, "trim1", "sp", "trim1"),
-    ("XMholdp2", "n", 1.68, 0.375, "trim2", "sp", "trim2"),
-    ("XMholdn0", "n", 0.42, 0.375, "trim0", "sn", "trim0"),
-    ("XMholdn1", "n", 0.84, 0.375, "trim1", "sn", "trim1"),
-    ("XMholdn2", "n", 1.68, 0.375, "trim2", "sn", "trim2"),
+    ("XMtrimp0", "n", 0.42, 1.25, "platep0", "sp", "platep0"),
+    ("XMtrimp1", "n", 0.84, 1.25, "platep1", "sp", "platep1"),
+    ("XMtrimp2", "n", 1.68, 1.25, "platep2", "sp", "platep2"),
+    ("XMtrimn0", "n", 0.42, 1.25, "platen0", "sn", "platen0"),
+    ("XMtrimn1", "n", 0.84, 1.25, "platen1", "sn", "platen1"),
+    ("XMtrimn2", "n", 1.68, 1.25, "platen2", "sn", "platen2"),
+    ("XMholdp0", "n", 0.42, 0.47, "trim0", "sp", "trim0"),
+    ("XMholdp1", "n", 0.42, 0.94, "trim1", "sp", "trim1"),
+    ("XMholdp2", "n", 0.84, 0.94, "trim2", "sp", "trim2"),
+    ("XMholdn0", "n", 0.42, 0.47, "trim0", "sn", "trim0"),
+    ("XMholdn1", "n", 0.42, 0.94, "trim1", "sn", "trim1"),
+    ("XMholdn2", "n", 0.84, 0.94, "trim2", "sn", "trim2"),
     ("XMbufpp", "phvt", 1, 0.15, "dp", "lp", "vdda"),
     ("XMbufpn", "n", 0.5, 0.15, "dp", "lp", "vssa"),
     ("XMbufnp", "phvt", 1, 0.15, "dn", "ln", "vdda"),
@@ -384,64 +475,67 @@ COMPARATOR_DEVICES = [
     ("XMnorqbnb", "n", 0.42, 0.15, "tb", "t", "vssa"),
 ]
 
-# Placement, left to right, every row its own mirror image with the inp side (sp) on the left.
-# The input pair takes the outer places of the input group and the reference pair the inner
-# ones, so both pairs are centred on the axis, with a dummy of the same device at each end.
-# The core row keeps the integration and latch nodes short, and the trim capacitors sit in a
-# row of their own.
-COMPARATOR_NMOS = [
-    "XMnorqbnb", "XMnorqbna", "XMbufpn", "XMlatnp", "XMtail.0", "dummy:XMinp", "XMinp", "XMrefn",
-    "XMrefp", "XMinn", "dummy:XMinn", "XMtail.1", "XMlatnn", "XMbufnn", "XMnorqna", "XMnorqnb",
+# Placement, every row its own mirror image with the inp side (sp) on the left. The input group
+# is dummy, inp, refn, refp, inn, dummy, so both pairs are centred on the axis. Above the core
+# row, across one channel, stand the PMOS devices with their sources and drains facing down and
+# the trim and hold capacitors with their gates facing down, so sp, sn, lp and ln stay in that
+# channel. Each latch and buffer NMOS has its PMOS straight above, one poly line for both gates
+# and one met1 strap for both drains. Centres in um.
+COMPARATOR_CORE = {
+    "XMrefn": -0.59, "XMinp": -1.77, "dummy:XMinp": -2.95, "XMlatnp": -4.13, "XMbufpn": -5.41, "XMtail.0": -6.665,
+    "XMrefp": 0.59, "XMinn": 1.77, "dummy:XMinn": 2.95, "XMlatnn": 4.13, "XMbufnn": 5.41, "XMtail.1": 6.665,
+}
+COMPARATOR_UPPER = {
+    "XMrstsp": -1.77, "XMrstlp": -2.95, "XMlatpp": -4.13, "XMbufpp": -5.41,
+    "XMrstsn": 1.77, "XMrstln": 2.95, "XMlatpn": 4.13, "XMbufnp": 5.41,
+}
+# NMOS below, PMOS above, shared gate and the side of the line its contact takes
+COMPARATOR_LINKS = [("XMbufpn", "XMbufpp", "lp", -1), ("XMlatnp", "XMlatpp", "ln", -1),
+                    ("XMlatnn", "XMlatpn", "lp", 1), ("XMbufnn", "XMbufnp", "ln", 1)]
+# capacitors from the PMOS well outwards, inp side; the inn side mirrors them
+COMPARATOR_CAPS = [("XMtrimp0", "XMtrimn0"), ("XMholdp0", "XMholdn0"), ("XMtrimp1", "XMtrimn1"),
+                   ("XMholdp1", "XMholdn1"), ("XMtrimp2", "XMtrimn2"), ("XMholdp2", "XMholdn2")]
+CAP_START = 6.8          # clear of the PMOS well
+CAP_GAP = 0.3
+# plate drivers and the decision latch's NMOS, then its PMOS and the trim decoding on vddd
+COMPARATOR_DRIVE = [
+    "XMplatep2n", "XMplatep1n", "XMplatep0n", "XMbufn", "XMnorqbnb", "XMnorqbna",
+    "XMnorqna", "XMnorqnb", "XMsgnn", "XMplaten0n", "XMplaten1n", "XMplaten2n",
 ]
-# The hvt buffers stand apart, so their implant keeps clear of the other gates.
-COMPARATOR_PMOS = [
-    "XMbufpp", 1.0, "XMrstsp", "XMrstlp", "XMlatpp",
-    "XMlatpn", "XMrstln", "XMrstsn", 1.0, "XMbufnp",
-]
-COMPARATOR_TRIM = [
-    "XMplatep2n", "XMplatep1n", "XMplatep0n", "XMbufn", "XMholdp2", "XMtrimp2", "XMholdp1", "XMtrimp1",
-    "XMholdp0", "XMtrimp0",
-    "XMtrimn0", "XMholdn0", "XMtrimn1", "XMholdn1", "XMtrimn2", "XMholdn2", "XMsgnn", "XMplaten0n",
-    "XMplaten1n", "XMplaten2n",
-]
-# trim decoding and the decision latch, in a well of their own on vddd
 COMPARATOR_DECODE = [
     "XMnorqbpb", "XMnorqbpa", "XMplatep2p", "XMplatep1p", "XMplatep0p", "XMbufp",
     "XMsgnp", "XMplaten0p", "XMplaten1p", "XMplaten2p", "XMnorqpa", "XMnorqpb",
 ]
 
 # Tracks of each channel, bottom to top; "a|b" shares one track, a left of the axis and b right,
-# and "-" is left empty. The latch nodes cross the axis, so each has the strobe on one side and
-# an empty track on the other, and the strobe couples into both alike.
+# and "-" is left empty. The latch nodes cross the axis on the tracks named lower and upper and
+# change places there, so each runs half its length on either track.
 COMPARATOR_TRACKS = {
-    "ngate": ["vssa", "t", "-", "lp", "strobe", "ln", "-", "tb", "-", "dp|dn", "-", "refn|refp", "-", "inp|inn"],
-    "ndrain": ["vssa", "tail", "sp|sn", "lp|ln", "tb|t", "dp|dn"],
-    "pgate": ["vdda", "-", "lp", "strobe", "ln"],
-    "pdrain": ["vdda", "dp|dn", "sp|sn", "lp|ln"],
-    "cgate": ["vssa", "trim0", "trim1", "trim2", "railn", "trim3", "sp|sn"],
-    "cdrain": ["vssa", "railp|railn", "platep0|platen0", "platep1|platen1", "platep2|platen2", "trim0", "trim1",
-               "trim2"],
-    "dgate": ["vddd", "trim0", "trim1", "trim2", "railn", "trim3", "t", "tb", "dp|dn"],
+    "ngate": ["vssa", "strobe", "-", "refn|refp", "-", "inp|inn"],
+    "core": ["vssa", "tail", "sp|sn", "-", "lower", "middle", "upper", "vdda"],
+    "plates": ["strobe", "platep0|platen0", "platep1|platen1", "platep2|platen2", "trim0", "trim1", "trim2",
+               "vdda"],
+    "egate": ["vssa", "t", "tb", "trim0", "trim1", "trim2", "railn", "trim3", "dp|dn"],
+    "edrain": ["vssa", "railp|railn", "platep0|platen0", "platep1|platen1", "platep2|platen2", "tb|t"],
+    "dgate": ["vddd", "t", "tb", "trim0", "trim1", "trim2", "railn", "trim3", "dp|dn"],
     "ddrain": ["vddd", "norqb_mid|norq_mid", "tb|t", "platep0|platen0", "platep1|platen1", "platep2|platen2",
                "railp|railn"],
 }
 # Met3 columns by hand, every pair at mirrored places. The strobe sits on the axis between the
-# two supplies, which keep it off the references, and each latch node has a free place on both
-# sides, so neither couples more to its neighbours.
+# two supplies, which keep it off the references. dp and dn stand on the buffers' drain straps
+# with the static rails beside them. Beside t and tb they took 2 fF from the decision latch.
 COMPARATOR_COLUMNS = {
     "strobe": 0.0,
     "vssa": -0.8, "vdda": 0.8,
     "refn": -1.6, "refp": 1.6,
     "inp": -2.4, "inn": 2.4,
-    "sp": -3.2, "sn": 3.2,
-    "lp": -4.8, "ln": 4.8,
-    "dp": -6.4, "dn": 6.4,
-    "tb": -7.2, "t": 7.2,
-    "railp": -8.0, "railn": 8.0,
-    "platep0": -8.8, "platen0": 8.8,
-    "platep1": -9.6, "platen1": 9.6,
-    "platep2": -10.4, "platen2": 10.4,
-    "vddd": -11.2, "trim0": 11.2, "trim1": -12.0, "trim2": 12.0, "trim3": -12.8,
+    "dp": -5.195, "dn": 5.195,
+    "railp": -6.0, "railn": 6.0,
+    "tb": -6.8, "t": 6.8,
+    "platep0": -7.6, "platen0": 7.6,
+    "platep1": -8.4, "platen1": 8.4,
+    "platep2": -9.2, "platen2": 9.2,
+    "trim0": 10.0, "trim1": -10.8, "trim2": 10.8, "trim3": -11.6,
 }
 COMPARATOR_BOTTOM_PORTS = ["vdda", "vssa", "vddd", "inp", "inn", "refp", "refn"]
 COMPARATOR_TOP_PORTS = ["strobe", "trim3", "trim2", "trim1", "trim0", "dp", "dn", "t"]
@@ -459,10 +553,9 @@ def device_table(rows):
     return table
 
 
-def stack_rows(layout, rows, tracks):
-    """Rows bottom to top, each with its gate channel below and its drain channel above. The first
-    track of a gate channel is the row's supply, over its tap strip."""
-    y = 0.0
+def stack_rows(layout, rows, tracks, y=0.0):
+    """Rows bottom to top from y, each with its gate channel below and its drain channel above.
+    The first track of a gate channel is the row's supply, over its tap strip."""
     placed = {}
     for name, kind, devices, order in rows:
         gate, drain = f"{name}gate", f"{name}drain"
@@ -489,14 +582,113 @@ def comparator(library):
     cell = library.new_cell("rajpipe_comparator")
     devices = device_table(COMPARATOR_DEVICES)
     layout = Layout(cell)
-    rows = [("n", "n", devices, COMPARATOR_NMOS), ("p", "p", devices, COMPARATOR_PMOS),
-            ("c", "n", devices, COMPARATOR_TRIM), ("d", "p", devices, COMPARATOR_DECODE)]
-    extents, top = stack_rows(layout, rows, COMPARATOR_TRACKS)
+    tracks = COMPARATOR_TRACKS
+
+    # channels of the core
+    top = layout.channel("ngate", 0.0, tracks["ngate"])
+    core_base = top + CHANNEL_MARGIN
+    core_height = max(shape(devices, name)["w"] / shape(devices, name)["fingers"] for name in COMPARATOR_CORE)
+    top = layout.channel("core", core_base + core_height + 0.4, tracks["core"])
+    upper_base = top + CHANNEL_MARGIN
+    cap_height = max(devices[name]["w"] / devices[name]["fingers"] for pair in COMPARATOR_CAPS for name in pair)
+    pmos_height = max(devices[name]["w"] for name in COMPARATOR_UPPER)
+    plates_bottom = upper_base + max(cap_height + 0.4, pmos_height + GATE_CONTACT + 0.6)
+    top = layout.channel("plates", plates_bottom, tracks["plates"])
+    low, middle, high = (layout.track_y[("core", name)] for name in ("lower", "middle", "upper"))
+    layout.sides[("core", "lp")] = (low, high)
+    layout.sides[("core", "ln")] = (high, low)
+    for net in ("dp", "dn"):
+        layout.straps[("core", net)] = []
+
+    # core NMOS row
+    linked = [name for pair in COMPARATOR_LINKS for name in pair[:2]]
+    core = layout.place(devices, core_base, "ngate", "core", list(COMPARATOR_CORE.items()), linked=linked)
+    x0, x1, _ = layout.implants(core, core_base, "n")
+    tap_y = layout.track_y[("ngate", "vssa")]
+    tap_strip(cell, "n", x0 - 1.0, x1 + 1.0, tap_y, layout.pins["ngate"].get("vssa", []))
+    extents = {("ngate", "vssa"): (x0 - 1.0, x1 + 1.0)}
+
+    # PMOS row above the core channel
+    upper = layout.place(devices, upper_base, "plates", "core", list(COMPARATOR_UPPER.items()), flip=True,
+                         linked=linked)
+    p0, p1, _ = layout.implants(upper, upper_base, "p", flip=True)
+
+    # trim and hold capacitors on either side of it
+    # The gates of one side join on a met1 bar under the capacitors and drop to the integration
+    # node's track once, at the end nearest the axis.
+    for side in (-1, 1):
+        edge = CAP_START
+        bar = []
+        for names in COMPARATOR_CAPS:
+            device = devices[names[side > 0]]
+            size = comb_width(device["l"], device["fingers"])
+            left = edge if side > 0 else -edge - size
+            columns, gates = comb(cell, snap(left), upper_base, device["w"] / device["fingers"], device["l"],
+                                  device["fingers"])
+            for x, y in columns:
+                layout.pin("plates", device["d"], x, y)
+            bar += gates
+            edge += size + CAP_GAP
+        far = side * (edge - CAP_GAP)
+        xs = sorted(x for x, _ in bar)
+        gate_y = bar[0][1]
+        box(cell, MET1, xs[0] - 0.13, gate_y - 0.145, xs[-1] + 0.13, gate_y + 0.145)
+        layout.pin("core", "sp" if side < 0 else "sn", xs[-1] if side < 0 else xs[0], gate_y)
+        box(cell, NSDM, side * (CAP_START - 0.13), upper_base - 0.13, far + side * 0.13, upper_base + cap_height + 0.13)
+        box(cell, NPC, side * CAP_START, gate_y - 0.185, far, gate_y + 0.185)
+    cap_edge = edge
+
+    # shared gates across the core channel
+    for below, _, net, side in COMPARATOR_LINKS:
+        x = COMPARATOR_CORE[below]
+        bottom = core_base + devices[below]["w"] + 0.13
+        track = layout.sides[("core", net)][x > 0]
+        contact = gate_link(cell, x, bottom, upper_base - 0.13, track, side)
+        layout.pin("core", net, *contact)
+
+    # latch nodes across the axis
+    # lp climbs from the lower to the upper track by the middle one, and ln steps straight down
+    # across it, so each runs half its length on either track.
+    lp, ln = layout.side_pins[("core", "lp")], layout.side_pins[("core", "ln")]
+    step = 0.5
+    wire(cell, MET2, min(lp) - 0.2, low, -step + 0.16, low, TRACK_WIDTH)
+    wire(cell, MET2, -step - 0.16, middle, step + 0.16, middle, TRACK_WIDTH)
+    wire(cell, MET2, step - 0.16, high, max(lp) + 0.2, high, TRACK_WIDTH)
+    for x, y0, y1 in ((-step, low, middle), (step, middle, high)):
+        box(cell, MET1, x - 0.13, y0 - 0.16, x + 0.13, y1 + 0.16)
+        via1(cell, x, y0)
+        via1(cell, x, y1)
+    wire(cell, MET2, min(ln) - 0.2, high, 0.16, high, TRACK_WIDTH)
+    wire(cell, MET2, -0.16, low, max(ln) + 0.2, low, TRACK_WIDTH)
+    box(cell, MET1, -0.13, low - 0.16, 0.13, high + 0.16)
+    via1(cell, 0.0, low)
+    via1(cell, 0.0, high)
+
+    # buffer outputs, from their drain straps straight into their columns
+    for net in ("dp", "dn"):
+        ends = layout.straps[("core", net)]
+        x = ends[0][0]
+        box(cell, MET1, x - 0.13, min(y for _, y in ends), x + 0.13, max(y for _, y in ends))
+        via1(cell, x, middle)
+        via2(cell, x, middle)
+
+    # well tap of the PMOS row, on the plate channel's top track
+    tap_y = layout.track_y[("plates", "vdda")]
+    tap_strip(cell, "p", p0 - 0.4, p1 + 0.4, tap_y, layout.pins["plates"].get("vdda", []))
+    box(cell, NWELL, p0 - 0.6, upper_base - 0.3, p1 + 0.6, tap_y + 0.6)
+    extents[("plates", "vdda")] = (p0 - 0.4, p1 + 0.4)
+
+    rows = [("e", "n", devices, COMPARATOR_DRIVE), ("d", "p", devices, COMPARATOR_DECODE)]
+    more, top = stack_rows(layout, rows, tracks, top + 0.6)
+    extents.update(more)
 
     layout.columns.update(COMPARATOR_COLUMNS)
+    layout.columns["vddd"] = -snap(cap_edge + 0.6)
 
     bottom = -1.0
     spans = layout.draw_tracks(extents)
+    for net in ("dp", "dn"):
+        spans[net].append(middle)
     ends = {net: bottom + 0.2 for net in COMPARATOR_BOTTOM_PORTS}
     ends.update({net: top - 0.2 for net in COMPARATOR_TOP_PORTS})
     layout.draw_columns(spans, ends)
