@@ -194,22 +194,17 @@ def comb_width(length, fingers):
 
 
 def gate_link(cell, x, bottom, top, contact_y, side):
-    """Poly from one device's gate up to another's straight above it. Between the two it runs
-    0.6 um to the side given (-1 left, +1 right), clear of the met1 strap on the drains, and is
-    contacted there at contact_y. Returns the contact point."""
-    line = snap(x + side * 0.6)
-    for y in (bottom + 0.1, top - 0.1):
-        box(cell, POLY, min(x, line) - 0.075, y - 0.1, max(x, line) + 0.075, y + 0.1)
-    box(cell, POLY, x - 0.075, bottom - 0.01, x + 0.075, bottom + 0.2)
-    box(cell, POLY, x - 0.075, top - 0.2, x + 0.075, top + 0.01)
-    box(cell, POLY, line - 0.075, bottom, line + 0.075, top)
-    box(cell, POLY, line - 0.135, contact_y - 0.165, line + 0.135, contact_y + 0.165)
-    square(cell, LICON, line, contact_y, 0.17)
-    box(cell, LI, line - 0.085, contact_y - 0.175, line + 0.085, contact_y + 0.175)
-    square(cell, MCON, line, contact_y, 0.17)
-    box(cell, MET1, line - 0.13, contact_y - 0.145, line + 0.13, contact_y + 0.145)
-    box(cell, NPC, line - 0.2, contact_y - 0.2, line + 0.2, contact_y + 0.2)
-    return line, contact_y
+    """Poly from one device's gate straight up to another's, with a contact 0.3 um to the side
+    given (-1 left, +1 right) at contact_y. Returns the contact point."""
+    box(cell, POLY, x - 0.075, bottom, x + 0.075, top)
+    cx = snap(x + side * 0.3)
+    box(cell, POLY, min(x - 0.075, cx - 0.135), contact_y - 0.165, max(x + 0.075, cx + 0.135), contact_y + 0.165)
+    square(cell, LICON, cx, contact_y, 0.17)
+    box(cell, LI, cx - 0.085, contact_y - 0.175, cx + 0.085, contact_y + 0.175)
+    square(cell, MCON, cx, contact_y, 0.17)
+    box(cell, MET1, cx - 0.13, contact_y - 0.145, cx + 0.13, contact_y + 0.145)
+    box(cell, NPC, cx - 0.2, contact_y - 0.2, cx + 0.2, contact_y + 0.2)
+    return cx, contact_y
 
 
 def tap_strip(cell, kind, x0, x1, y, taken=()):
@@ -291,21 +286,27 @@ class Layout:
         self.sides = {}       # (channel, net) -> (y left of the axis, y right of it)
         self.side_pins = {}   # (channel, net) -> [x]
         self.straps = {}      # (channel, net) -> [(x, y)], drawn by the caller
+        self.drops = {}       # (channel, net) -> channel whose tap strip its pins drop to instead
 
-    def channel(self, name, bottom, tracks):
+    def channel(self, name, bottom, tracks, pitch=TRACK_PITCH):
         self.channels[name] = (bottom, tracks)
         self.pins.setdefault(name, {})
         for index, entry in enumerate(tracks):
             for net in entry.split("|"):
-                self.track_y[(name, net)] = bottom + (index + 0.5) * TRACK_PITCH
-        return bottom + len(tracks) * TRACK_PITCH
+                self.track_y[(name, net)] = bottom + (index + 0.5) * pitch
+        return bottom + len(tracks) * pitch
 
     def pin(self, channel, net, x, y):
         """A met1 column from (x, y) to the net's track in channel, with its via1. A net that
-        changes track at the axis takes the track of the side that x is on, and a strapped net
-        only notes where its pins start."""
+        changes track at the axis takes the track of the side that x is on, a strapped net only
+        notes where its pins start, and a dropped net goes straight down to its tap strip."""
         if (channel, net) in self.straps:
             self.straps[(channel, net)].append((x, y))
+            return
+        if (channel, net) in self.drops:
+            target = self.drops[(channel, net)]
+            box(self.cell, MET1, x - 0.13, self.track_y[(target, net)] - 0.15, x + 0.13, y + 0.3)
+            self.pins[target].setdefault(net, []).append(x)
             return
         if (channel, net) in self.sides:
             left, right = self.sides[(channel, net)]
@@ -353,6 +354,8 @@ class Layout:
                 square(self.cell, NPC, gate_point[0], gate_point[1], 0.4)
             if centre > 1e-6:
                 left, right = right, left
+            left, right = (self.clear_gate(drain_channel, device[end], column, gate_point, device["g"])
+                           for end, column in (("s", left), ("d", right)))
             self.pin(drain_channel, device["s"], *left)
             self.pin(drain_channel, device["d"], *right)
             if gate_point[1] is not None:
@@ -360,6 +363,15 @@ class Layout:
             size = device["l"] + 2 * SD_EXTENSION
             placed.append((centre, size, finger_width, device))
         return placed
+
+    def clear_gate(self, channel, net, column, gate, gate_net):
+        """A pin that drops past its own device's gate contact steps 0.35 um outwards first."""
+        x, y = column
+        if (channel, net) not in self.drops or gate[1] is None or gate_net == net:
+            return column
+        step = 0.35 if x > gate[0] else -0.35
+        box(self.cell, MET1, min(x, x + step) - 0.13, y, max(x, x + step) + 0.13, y + 0.3)
+        return x + step, y
 
     def implants(self, placed, base, kind, flip=False):
         x0 = min(c - w / 2 for c, w, _, _ in placed)
@@ -497,6 +509,9 @@ COMPARATOR_CAPS = [("XMtrimp0", "XMtrimn0"), ("XMholdp0", "XMholdn0"), ("XMtrimp
                    ("XMholdp1", "XMholdn1"), ("XMtrimp2", "XMtrimn2"), ("XMholdp2", "XMholdn2")]
 CAP_START = 6.8          # clear of the PMOS well
 CAP_GAP = 0.3
+# The core channel's tracks sit closer than elsewhere, because the latch and integration nodes
+# cross its full height on straps and poly lines.
+CORE_PITCH = 0.5
 # plate drivers and the decision latch's NMOS, then its PMOS and the trim decoding on vddd
 COMPARATOR_DRIVE = [
     "XMplatep2n", "XMplatep1n", "XMplatep0n", "XMbufn", "XMnorqbnb", "XMnorqbna",
@@ -512,7 +527,7 @@ COMPARATOR_DECODE = [
 # change places there, so each runs half its length on either track.
 COMPARATOR_TRACKS = {
     "ngate": ["vssa", "strobe", "-", "refn|refp", "-", "inp|inn"],
-    "core": ["vssa", "tail", "sp|sn", "-", "lower", "middle", "upper", "vdda"],
+    "core": ["tail", "sp|sn", "-", "lower", "middle", "upper", "vdda"],
     "plates": ["strobe", "platep0|platen0", "platep1|platen1", "platep2|platen2", "trim0", "trim1", "trim2",
                "vdda"],
     "egate": ["vssa", "t", "tb", "trim0", "trim1", "trim2", "railn", "trim3", "dp|dn"],
@@ -588,7 +603,7 @@ def comparator(library):
     top = layout.channel("ngate", 0.0, tracks["ngate"])
     core_base = top + CHANNEL_MARGIN
     core_height = max(shape(devices, name)["w"] / shape(devices, name)["fingers"] for name in COMPARATOR_CORE)
-    top = layout.channel("core", core_base + core_height + 0.4, tracks["core"])
+    top = layout.channel("core", core_base + core_height + 0.4, tracks["core"], CORE_PITCH)
     upper_base = top + CHANNEL_MARGIN
     cap_height = max(devices[name]["w"] / devices[name]["fingers"] for pair in COMPARATOR_CAPS for name in pair)
     pmos_height = max(devices[name]["w"] for name in COMPARATOR_UPPER)
@@ -599,6 +614,8 @@ def comparator(library):
     layout.sides[("core", "ln")] = (high, low)
     for net in ("dp", "dn"):
         layout.straps[("core", net)] = []
+    # The NMOS sources on vssa drop to the tap below the row, so the core channel needs no vssa track.
+    layout.drops[("core", "vssa")] = "ngate"
 
     # core NMOS row
     linked = [name for pair in COMPARATOR_LINKS for name in pair[:2]]
