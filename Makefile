@@ -7,7 +7,7 @@ RTL_DIR  := $(BUILD)/rtl
 RTL      := rtl/rajpipe_calibration.sv rtl/rajpipe_cosim.sv
 COSIM_SO := $(RTL_DIR)/rajpipe_cosim.so
 
-.PHONY: all rtl layout cosim-smoke test check sine crossings residue-corners plots clean
+.PHONY: all rtl layout cosim-smoke test check sine crossings residue-corners plots linearity clean
 
 all: rtl layout
 
@@ -69,10 +69,21 @@ residue-corners: all
 	python3 tools/record.py "Residue error with mismatch at the extreme corners" "$(RESIDUE_CORNERS)" \
 	    build/residue-corners.log $$status doc/residue_corners.md; exit $$status
 
-# datasheet plots from fresh sine and stage runs at tt
+# datasheet plots from fresh sine, stage and model runs at tt
 plots: all
-	signoff sim signoff/rajpipe.toml sine stage --corner tt
+	signoff sim signoff/rajpipe.toml sine --corner tt --out build/signoff/rajpipe.sim.sine
+	signoff sim signoff/rajpipe.toml stage --corner tt --out build/signoff/rajpipe.sim.stage
+	signoff sim signoff/rajpipe.toml model_sndr --corner tt --out build/signoff/rajpipe.sim.model_sndr
+	signoff sim signoff/rajpipe.toml model_calibration --corner tt --out build/signoff/rajpipe.sim.model_calibration
 	python3 tools/plots.py
+
+# INL and DNL of the model at tt over a slow ramp, recorded in doc/linearity.md
+LINEARITY := signoff sim signoff/rajpipe.toml model_linearity --corner tt --out build/linearity
+linearity: all
+	mkdir -p build
+	$(LINEARITY) > build/linearity.log 2>&1; status=$$?; \
+	python3 tools/record.py "INL and DNL of the model" "$(LINEARITY)" build/linearity.log $$status doc/linearity.md; \
+	exit $$status
 
 clean:
 	rm -rf $(RTL_DIR) $(BUILD)/tests $(BUILD)/layout

@@ -61,18 +61,76 @@ def residue(stage_folder, out):
     figure.savefig(out, dpi=100)
 
 
+def model_spectrum(folder, out):
+    record = np.load(os.path.join(folder, "sndr.npz"))
+    codes, cycles = record["codes"], int(record["cycles"])
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power_db = 10 * np.log10(power / power[cycles] + 1e-20)
+    frequency = np.arange(power.size) / codes.size * 10
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(frequency[1:], power_db[1:], lw=0.6)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dB below carrier)")
+    axis.set_ylim(-110, 5)
+    axis.grid(alpha=0.3)
+    axis.set_title("Model: 8-bit code, 4096-point full-scale sine after calibration, tt")
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
+def calibration(folder, out):
+    record = np.load(os.path.join(folder, "calibration.npz"))
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, name, title in zip(axes, ("errors_l4_case0", "errors_l4_case1"), ("+150 mV first", "-150 mV first")):
+        errors = record[name] * 1e3
+        axis.plot(errors, lw=0.8)
+        axis.axhline(40, color="r", lw=0.8)
+        axis.axhline(-40, color="r", lw=0.8)
+        axis.set_xlabel("conversion")
+        axis.set_title(f"L = 4, offsets of 150 mV, {title}", fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("transition error (mV)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
+def trim_steps(folder, out):
+    shifts = np.load(os.path.join(folder, "calibration.npz"))["shifts"] * 1e3
+    steps = -np.diff(shifts, axis=1)
+    codes = np.arange(-7, 7) + 0.5
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for j in (3, 4, 5):
+        axis.plot(codes, steps[j], "o-", ms=3, label=f"comparator {j + 1}")
+    axis.axhline(17, color="r", lw=0.8)
+    axis.axhline(50, color="r", lw=0.8)
+    axis.set_xlabel("between codes")
+    axis.set_ylabel("single trim step (mV)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    axis.set_title("Trim steps of the extracted comparator, tt")
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sine", default="build/signoff/rajpipe.sim.sine/spec/sine/tt")
     parser.add_argument("--stage", default="build/signoff/rajpipe.sim.stage/spec/stage/tt")
     parser.add_argument("--out", default="doc/plots")
-    parser.add_argument("--only", choices=["spectrum", "residue"])
+    parser.add_argument("--model-sndr", default="build/signoff/rajpipe.sim.model_sndr/spec/model_sndr/tt")
+    parser.add_argument("--model-calibration",
+                        default="build/signoff/rajpipe.sim.model_calibration/spec/model_calibration/tt")
+    parser.add_argument("--only", choices=["spectrum", "residue", "model"])
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
-    if args.only != "residue":
+    if args.only in (None, "spectrum"):
         spectrum(args.sine, os.path.join(args.out, "sine_spectrum.png"))
-    if args.only != "spectrum":
+    if args.only in (None, "residue"):
         residue(args.stage, os.path.join(args.out, "residue.png"))
+    if args.only in (None, "model"):
+        model_spectrum(args.model_sndr, os.path.join(args.out, "model_spectrum.png"))
+        calibration(args.model_calibration, os.path.join(args.out, "calibration.png"))
+        trim_steps(args.model_calibration, os.path.join(args.out, "trim_steps.png"))
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ def main():
     verdict = "it exited 0" if status == "0" else f"it exited {status}, so a figure below may be missing or missed"
     lines = [f"# {title}", "",
              f"Run of {now:%Y-%m-%d %H:%M} UTC on commit {commit}{' with uncommitted changes' if dirty else ''}, "
-             f"schematic, by `{command}`; {verdict}. The lines are signoff's own output.", "", "```"]
+             f"by `{command}`; {verdict}. The lines are signoff's own output, and its last line names the netlists.", "", "```"]
     lines += [line for line in text.splitlines() if line.strip()]
     lines += ["```", ""]
     pathlib.Path(out).write_text("\n".join(lines))
