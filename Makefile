@@ -7,7 +7,7 @@ RTL_DIR  := $(BUILD)/rtl
 RTL      := rtl/rajpipe_calibration.sv rtl/rajpipe_cosim.sv
 COSIM_SO := $(RTL_DIR)/rajpipe_cosim.so
 
-.PHONY: all rtl layout cosim-smoke test check sine crossings residue-corners plots clean
+.PHONY: all rtl layout cosim-smoke logic test check sine crossings residue-corners plots clean
 
 all: rtl layout
 
@@ -44,6 +44,17 @@ cosim-smoke: $(COSIM_SO)
 	@grep -E '^(code[1-6]|cosim_smoke_failures) = ' $(BUILD)/tests/cosim_smoke.log
 	@grep -q '^cosim_smoke_failures = 0$$' $(BUILD)/tests/cosim_smoke.log
 
+# calibration logic alone: the Verilator replay against the bit-true model, then the Icarus reset test
+logic:
+	mkdir -p $(BUILD)
+	python3 benches/logic_bench.py > $(BUILD)/logic_bench.log 2>&1; status=$$?; \
+	    grep -E '^(case_|logic_bench:)' $(BUILD)/logic_bench.log | grep -v ' = 0$$'; \
+	    grep -E '^(cpu_s|failures) = ' $(BUILD)/logic_bench.log; \
+	    [ $$status = 0 ] && grep -q '^failures = 0$$' $(BUILD)/logic_bench.log
+	python3 benches/logic_reset.py > $(BUILD)/logic_reset.log 2>&1; status=$$?; \
+	    grep -E '^(logic_reset:|cpu_s|unknown_outputs) ' $(BUILD)/logic_reset.log; \
+	    [ $$status = 0 ] && grep -q '^unknown_outputs = 0$$' $(BUILD)/logic_reset.log
+
 test: cosim-smoke
 	python3 -m pytest -q tests
 
@@ -75,4 +86,4 @@ plots: all
 	python3 tools/plots.py
 
 clean:
-	rm -rf $(RTL_DIR) $(BUILD)/tests $(BUILD)/layout
+	rm -rf $(RTL_DIR) $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic_bench $(BUILD)/logic_reset

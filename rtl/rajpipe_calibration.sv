@@ -71,10 +71,10 @@ module rajpipe_calibration #(parameter int LATENCY = 1) (
 
   assign valid_in = cal_en && !pd && !waking;
 
-  // Flush the whole line, not only its input, while powered down or waking,
-  // so that no result in flight across a power-down can move a code even if
-  // clk stopped during it.
-  assign flush = pd || waking;
+  // Flush the whole line, not only its input, while powered down, waking or
+  // disabled, so that no result in flight across a power-down can move a code
+  // even if clk stopped during it, and no code moves once cal_en is low.
+  assign flush = pd || waking || !cal_en;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
