@@ -7,7 +7,7 @@ RTL_DIR  := $(BUILD)/rtl
 RTL      := rtl/rajpipe_calibration.sv rtl/rajpipe_cosim.sv
 COSIM_SO := $(RTL_DIR)/rajpipe_cosim.so
 
-.PHONY: all rtl layout cosim-smoke test check sine crossings residue-corners plots clean
+.PHONY: all rtl layout cosim-smoke test check sine crossings residue-corners plots flow clean
 
 all: rtl layout
 
@@ -74,5 +74,9 @@ plots: all
 	signoff sim signoff/rajpipe.toml sine stage --corner tt
 	python3 tools/plots.py
 
+# the calibration logic through the stock OpenROAD flow, as its bench runs it
+flow:
+	python3 benches/logic_flow.py
+
 clean:
-	rm -rf $(RTL_DIR) $(BUILD)/tests $(BUILD)/layout
+	rm -rf $(RTL_DIR) $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic_flow

@@ -47,16 +47,18 @@ module rajpipe_calibration #(parameter int LATENCY = 1) (
 
   logic [4:0] wake_count;
   logic       waking;
+  logic       wake_load_n;
 
   assign waking = (wake_count != 5'd0);
 
   // pd loads the count without a clock edge, because clk may stop while the
   // stage is powered down. Reset loads it too, so a reset taken during
-  // power-down with clk stopped cannot leave the count at zero.
-  always_ff @(posedge clk or negedge rst_n or posedge pd) begin
-    if (!rst_n)
-      wake_count <= 5'(WAKE_CONVERSIONS);
-    else if (pd)
+  // power-down with clk stopped cannot leave the count at zero. Both share one
+  // asynchronous load, since read_slang refuses a flop with two.
+  assign wake_load_n = rst_n && !pd;
+
+  always_ff @(posedge clk or negedge wake_load_n) begin
+    if (!wake_load_n)
       wake_count <= 5'(WAKE_CONVERSIONS);
     else if (waking)
       wake_count <= wake_count - 5'd1;
