@@ -96,5 +96,9 @@ linearity: all
 	python3 tools/record.py "INL and DNL of the model" "$(LINEARITY)" build/linearity.log $$status doc/linearity.md; \
 	exit $$status
 
+# the calibration logic through the stock OpenROAD flow, as its bench runs it
+flow:
+	python3 benches/logic_flow.py
+
 clean:
-	rm -rf $(RTL_DIR) $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic_bench $(BUILD)/logic_reset
+	rm -rf $(RTL_DIR) $(BUILD)/tests $(BUILD)/layout $(BUILD)/logic_bench $(BUILD)/logic_reset $(BUILD)/logic_flow
