@@ -31,6 +31,7 @@ FULL_SCALE_SINE = 0.488
 TRANSITION_LIMIT = 0.040
 LATENCIES = (1, 4, 8)
 SOURCES = ["rtl/rajpipe_calibration.sv", "tb/logic_bench_tb.sv"]
+RESET_REGISTERS = (4, 5, 4)         # mu, delta and S after reset
 SHOWN = 10
 
 
@@ -251,6 +252,11 @@ def estimate_changes(observed, rows):
     return [row for row in rows if observed.estimates(row) != observed.estimates(row - 1)]
 
 
+def state_changes(observed, rows):
+    """Rows where a code or an estimate changed. A code change can leave its estimate where it was."""
+    return [row for row in rows if observed.words[row] != observed.words[row - 1]]
+
+
 def readback(preset):
     """The trim word that a preset must read back as: a zero magnitude reads as +0 with sign clear."""
     word = 0
@@ -348,16 +354,18 @@ def case_hold(lane, rng):
     lane.end(case)
 
     @case.check
-    def changes_every_latency_plus_three(observed):
-        # three updates of mu = 2 pass delta = 5, the estimate steps back by 6 to zero, then L held edges
+    def changes_every_latency_plus_one(observed):
+        # After the preset's L held edges, two updates of mu = 4 pass delta = 5 and the estimate
+        # steps back by 4 to 4. From then on every code change is L held edges and one update.
         misses = []
         for comparator, start, last in runs:
             rows = [start] + [row for row in code_changes(observed, range(start + 1, last))
                               if observed.codes(row)[comparator - 1] != observed.codes(row - 1)[comparator - 1]]
             gaps = [later - earlier for earlier, later in zip(rows, rows[1:])]
-            if len(rows) < 4 or any(gap != lane.latency + 3 for gap in gaps):
-                misses.append(f"comparator {comparator}: code changes at rows {rows}, "
-                              f"expected every {lane.latency + 3}")
+            expected = [lane.latency + 2] + [lane.latency + 1] * (len(gaps) - 1)
+            if len(rows) < 4 or gaps != expected:
+                misses.append(f"comparator {comparator}: code changes at rows {rows}, expected "
+                              f"{lane.latency + 2} edges after the preset, then every {lane.latency + 1}")
         return misses
 
 
@@ -401,9 +409,9 @@ def wake_checks(case, lane, before, after):
         if observed.trim(after[blanked - 1]) != observed.trim(before):
             misses.append(f"codes {observed.trim(before):06x} before power-down read "
                           f"{observed.trim(after[blanked - 1]):06x} after the blanked conversions")
-        changes = estimate_changes(observed, range(before + 1, after[-1] + 1))
+        changes = state_changes(observed, range(before + 1, after[-1] + 1))
         if not changes or changes[0] != after[blanked]:
-            misses.append(f"first estimate change at row {changes[0] if changes else None}, expected "
+            misses.append(f"first update at row {changes[0] if changes else None}, expected "
                           f"{after[blanked]}, the edge that aligns conversion {WAKE_CONVERSIONS + 1}")
         return misses
 
@@ -482,9 +490,10 @@ def case_cal_en_low(lane, rng):
     for _ in range(WAKE_CONVERSIONS):
         converter.force(0, 0)
 
-    # Comparator 4 reaches an estimate of 4 with more pushes in flight, then cal_en falls.
+    # Comparator 4 reaches an estimate of 4, one update short of a code change, with more pushes
+    # in flight, then cal_en falls.
     converter.force(0, 0, preset_load=1, preset=0)
-    for _ in range(lane.latency + 2):
+    for _ in range(lane.latency + 1):
         converter.force(*push(4, True))
     lane.set(cal_en=0)
     low_rows = [converter.force(*push(4, True)) for _ in range(3 * lane.latency)]
@@ -509,13 +518,9 @@ def case_cal_en_low(lane, rng):
 
 
 def defaults_shown(observed, rows, comparator):
-    """Code and estimate of a pushed comparator at its first two estimate changes."""
-    seen = []
-    for row in estimate_changes(observed, rows):
-        seen.append((observed.codes(row)[comparator - 1], observed.estimates(row)[comparator - 1]))
-        if len(seen) == 2:
-            break
-    return seen
+    """Rows, codes and estimates of a pushed comparator at its first two updates."""
+    return [(row, observed.codes(row)[comparator - 1], observed.estimates(row)[comparator - 1])
+            for row in state_changes(observed, rows)[:2]]
 
 
 def case_reset_midrun(lane, rng):
@@ -555,30 +560,37 @@ def case_reset_midrun(lane, rng):
                 misses.append(f"row {row} in reset holds trim {observed.trim(row):06x}, "
                               f"estimates {observed.estimates(row)}")
         seen = defaults_shown(observed, pushed, 3)
-        first_code = code_changes(observed, pushed)
-        if seen != [(0, 2), (0, 4)] or not first_code or observed.estimates(first_code[0])[2] != 0:
-            misses.append(f"after reset comparator 3 stepped {seen} and changed code at {first_code[:1]}, "
-                          f"expected estimates 2, 4 and a code change leaving 0 (mu 2, delta 5, step 6)")
+        if [(code, estimate) for _, code, estimate in seen] != [(0, 4), (1, 4)] or seen[1][0] != seen[0][0] + 1:
+            misses.append(f"after reset comparator 3 went {seen} as (row, code, estimate), expected estimate 4, "
+                          f"then code 1 leaving 4 on the next edge (mu 4, delta 5, step 4)")
         return misses
 
 
 def case_config_registers(lane, rng):
-    """Each register loaded and seen in the estimate steps that follow."""
+    """The reset values, then each register loaded and seen in the estimate steps that follow."""
     case = lane.begin("config_registers")
     converter = Converter(lane, [0.0] * COMPARATORS, [0.03] * COMPARATORS, 0.0, rng)
     for _ in range(WAKE_CONVERSIONS):
         converter.force(0, 0)
-    settings = [(1, 3, 2), (3, 7, 9), (7, 15, 15), (4, 0, 1), (5, 2, 15), (2, 9, 0), (6, 4, 6), (0, 5, 6),
-                (1, 0, 0), (7, 1, 8)]
+    settings = [RESET_REGISTERS, (1, 3, 2), (3, 7, 9), (7, 15, 15), (4, 0, 1), (5, 2, 15), (2, 9, 0), (6, 4, 6),
+                (0, 5, 6), (2, 5, 6), (1, 0, 0), (7, 1, 8)]
     runs = []
+
+    # Other values wait on the configuration inputs while config_load is low, so registers that
+    # follow their inputs without a load fail the first run, which expects the reset values.
+    lane.set(config_mu=1, config_delta=3, config_step=2)
     for number, (mu, delta, step) in enumerate(settings):
         comparator, up = 1 + number % 6, number % 2 == 0
-        converter.force(0, 0, config_load=1, config_mu=mu, config_delta=delta, config_step=step)
+        if number == 0:
+            converter.force(0, 0)
+        else:
+            converter.force(0, 0, config_load=1, config_mu=mu, config_delta=delta, config_step=step)
         converter.force(0, 0, preset_load=1, preset=0)
         first = len(lane.inputs)
         for _ in range(lane.latency + 12):
             converter.force(*push(comparator, up))
         runs.append((mu, delta, step, comparator, up, first, len(lane.inputs)))
+    lane.set(config_mu=DEFAULT_MU, config_delta=DEFAULT_DELTA, config_step=DEFAULT_STEP)
     lane.end(case)
 
     @case.check

@@ -33,9 +33,9 @@ module rajpipe_calibration #(parameter int LATENCY = 1) (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mu    <= 3'd2;
+      mu    <= 3'd4;
       delta <= 4'd5;
-      step  <= 4'd6;
+      step  <= 4'd4;
     end else if (config_load) begin
       mu    <= config_mu;
       delta <= config_delta;

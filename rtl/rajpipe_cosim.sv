@@ -22,9 +22,9 @@ module rajpipe_cosim #(parameter int LATENCY = 1) (
     .t            (inputs_low[11:6]),
     .b            (inputs_low[5:0]),
     .config_load  (1'b0),
-    .config_mu    (3'd2),
+    .config_mu    (3'd4),
     .config_delta (4'd5),
-    .config_step  (4'd6),
+    .config_step  (4'd4),
     .trim         (outputs)
   );
 

@@ -17,11 +17,12 @@ FAR_UP = Inputs(t=0b111110, b=63)       # X = 223, far above comparator 1 with t
 FAR_DOWN = Inputs(t=0b100000, b=0)      # X = 32, far below comparator 6 with t6 = 1
 
 
-def woken(latency=1, **registers):
+def woken(latency=1, registers=None):
+    """Logic past its wake-up count, with (mu, delta, step) loaded when given."""
     calibration = Calibration(latency)
     if registers:
-        calibration.step(Inputs(config_load=1, config_mu=registers.get("mu", 2),
-                                config_delta=registers.get("delta", 5), config_step=registers.get("step", 6)))
+        mu, delta, step = registers
+        calibration.step(Inputs(config_load=1, config_mu=mu, config_delta=delta, config_step=step))
         steps = WAKE_CONVERSIONS - 1
     else:
         steps = WAKE_CONVERSIONS
@@ -49,7 +50,7 @@ def test_single_update_above():
     calibration.step(Inputs(t=0))
     calibration.step(Inputs(t=0, b=50))
     # X = 50 lies above 48 with t1 = 0, and below every other transition with t = 0
-    assert calibration.estimates == [2, 0, 0, 0, 0, 0]
+    assert calibration.estimates == [4, 0, 0, 0, 0, 0]
     assert calibration.codes == [0] * 6
 
 
@@ -58,7 +59,7 @@ def test_single_update_below():
     calibration.step(Inputs(t=0b000111))
     calibration.step(Inputs(b=10))
     # X = 3 * 32 + 10 = 106 lies below 112 while t3 = 1; comparators 1 and 2 agree with it
-    assert calibration.estimates == [0, 0, -2, 0, 0, 0]
+    assert calibration.estimates == [0, 0, -4, 0, 0, 0]
 
 
 def test_no_update_on_agreement_or_at_the_estimate():
@@ -73,22 +74,22 @@ def test_no_update_on_agreement_or_at_the_estimate():
 
 def test_code_change_steps_back_and_holds_for_latency():
     calibration = woken(latency=4)
-    rows = history(calibration, PUSH_UP, 12)
-    # four edges fill the line, three updates, a code change with 6 - 6 = 0, four held edges
-    assert rows == [(0, 0)] * 4 + [(0, 2), (0, 4), (1, 0)] + [(1, 0)] * 4 + [(1, 2)]
+    rows = history(calibration, PUSH_UP, 11)
+    # four edges fill the line, two updates, a code change with 8 - 4 = 4, four held edges
+    assert rows == [(0, 0)] * 4 + [(0, 4), (1, 4)] + [(1, 4)] * 4 + [(2, 4)]
 
 
 def test_step_back_leaves_the_remainder():
-    calibration = woken(latency=1, mu=4)
+    calibration = woken(latency=1, registers=(4, 5, 6))
     rows = history(calibration, PUSH_UP, 6)
     # estimate 4, then 8 > 5 raises the code and leaves 8 - 6 = 2
     assert rows == [(0, 0), (0, 4), (1, 2), (1, 2), (2, 0), (2, 0)]
 
 
 def test_code_change_downwards():
-    calibration = woken(latency=1, mu=4)
+    calibration = woken(latency=1)
     rows = history(calibration, PUSH_DOWN, 3)
-    assert rows == [(0, 0), (0, -4), (-1, -2)]
+    assert rows == [(0, 0), (0, -4), (-1, -4)]
 
 
 def test_code_saturates_at_plus_and_minus_seven():
@@ -105,7 +106,9 @@ def test_code_saturates_at_plus_and_minus_seven():
 
 
 def test_saturated_code_keeps_stepping_the_estimate_without_hold():
-    calibration = woken(latency=4)
+    # With mu = 2 and step 6 the estimate changes on every unheld edge. The reset values would
+    # step 8 back to 4 each time and leave it still, as a hold would.
+    calibration = woken(latency=4, registers=(2, 5, 6))
     history(calibration, PUSH_UP, 200)
     rows = history(calibration, PUSH_UP, 6)
     assert {code for code, _ in rows} == {7}
@@ -114,12 +117,12 @@ def test_saturated_code_keeps_stepping_the_estimate_without_hold():
 
 
 def test_estimate_saturates():
-    calibration = woken(latency=1, mu=7, delta=15, step=0)
+    calibration = woken(latency=1, registers=(7, 15, 0))
     rows = history(calibration, FAR_UP, 100)
     assert max(estimate for _, estimate in rows) == 63
     assert rows[-1] == (7, 63)
 
-    calibration = woken(latency=1, mu=7, delta=15, step=0)
+    calibration = woken(latency=1, registers=(7, 15, 0))
     rows = history(calibration, FAR_DOWN, 100, comparator=6)
     assert min(estimate for _, estimate in rows) == -64
     assert rows[-1] == (-7, -64)
@@ -140,13 +143,14 @@ def test_preset_wins_over_an_update_and_starts_a_hold():
     calibration = woken(latency=1)
     calibration.step(PUSH_UP)
     calibration.step(PUSH_UP)
-    assert calibration.estimates[0] == 2
+    assert calibration.estimates[0] == 4
+    # this edge's update would raise the code
     calibration.step(Inputs(t=0, b=63, preset_load=1, preset=0x000001))
     assert (calibration.codes[0], calibration.estimates[0]) == (-1, 0)
     calibration.step(PUSH_UP)
     assert calibration.estimates[0] == 0
     calibration.step(PUSH_UP)
-    assert calibration.estimates[0] == 2
+    assert calibration.estimates[0] == 4
 
 
 def test_word_round_trip():
@@ -161,14 +165,14 @@ def test_first_sixteen_conversions_after_reset_are_ignored():
         calibration.step(PUSH_UP)
     assert calibration.estimates[0] == 0
     calibration.step(PUSH_UP)
-    assert calibration.estimates[0] == 2
+    assert calibration.estimates[0] == 4
 
 
 @pytest.mark.parametrize("clock_stopped", [False, True])
 def test_wake_count_after_power_down(clock_stopped):
     calibration = woken(latency=1)
     history(calibration, PUSH_UP, 2)
-    assert calibration.estimates[0] == 2
+    assert calibration.estimates[0] == 4
     if clock_stopped:
         calibration.settle(Inputs(pd=1))
         calibration.settle(Inputs(pd=0))
@@ -178,8 +182,8 @@ def test_wake_count_after_power_down(clock_stopped):
     assert calibration.wake_count == WAKE_CONVERSIONS
     rows = history(calibration, PUSH_UP, WAKE_CONVERSIONS + 2)
     # sixteen blanked conversions, then one more edge of latency before the first update
-    assert rows[:WAKE_CONVERSIONS + 1] == [(0, 2)] * (WAKE_CONVERSIONS + 1)
-    assert rows[-1] == (0, 4)
+    assert rows[:WAKE_CONVERSIONS + 1] == [(0, 4)] * (WAKE_CONVERSIONS + 1)
+    assert rows[-1] == (1, 4)
 
 
 def test_power_down_flushes_results_in_flight():
@@ -200,22 +204,23 @@ def test_cal_en_low_blocks_its_own_conversions():
 
 def test_cal_en_low_drops_results_in_flight():
     calibration = woken(latency=4)
-    rows = history(calibration, PUSH_UP, 6)
+    # one update, and the next one in flight would raise the code
+    rows = history(calibration, PUSH_UP, 5)
     assert rows[-1] == (0, 4)
     rows = history(calibration, Inputs(t=0, b=63, cal_en=0), 8)
     assert rows == [(0, 4)] * 8
     # the line refills for L edges once cal_en is back
     rows = history(calibration, PUSH_UP, 5)
-    assert rows == [(0, 4)] * 4 + [(1, 0)]
+    assert rows == [(0, 4)] * 4 + [(1, 4)]
 
 
 def test_reset_restores_defaults():
-    calibration = woken(latency=1, mu=7, delta=1, step=3)
+    calibration = woken(latency=1, registers=(7, 1, 3))
     history(calibration, PUSH_UP, 5)
     assert calibration.codes[0] != 0
     calibration.settle(Inputs(rst_n=0))
     assert calibration.codes == [0] * 6 and calibration.estimates == [0] * 6
-    assert (calibration.registers.mu, calibration.registers.delta, calibration.registers.step) == (2, 5, 6)
+    assert (calibration.registers.mu, calibration.registers.delta, calibration.registers.step) == (4, 5, 4)
     assert calibration.wake_count == WAKE_CONVERSIONS
 
 
@@ -223,11 +228,12 @@ def test_configuration_takes_effect_on_the_next_edge():
     calibration = woken(latency=1)
     calibration.step(PUSH_UP)
     calibration.step(Inputs(t=0, b=63, config_load=1, config_mu=5, config_delta=9, config_step=1))
-    assert calibration.estimates[0] == 2
+    assert calibration.estimates[0] == 4
+    # 9 is not past delta 9, and 14 is
     calibration.step(PUSH_UP)
-    assert calibration.estimates[0] == 7
+    assert (calibration.codes[0], calibration.estimates[0]) == (0, 9)
     calibration.step(PUSH_UP)
-    assert (calibration.codes[0], calibration.estimates[0]) == (1, 11)
+    assert (calibration.codes[0], calibration.estimates[0]) == (1, 13)
 
 
 @pytest.mark.parametrize("fields", [

@@ -30,7 +30,7 @@ def test_push_moves_one_comparator(comparator, up):
         calibration.step(Inputs(t=t, b=code))
     moved = [j + 1 for j, estimate in enumerate(calibration.estimates) if estimate]
     assert moved == [comparator]
-    assert calibration.estimates[comparator - 1] == (2 if up else -2)
+    assert calibration.estimates[comparator - 1] == (4 if up else -4)
 
 
 def lanes():

@@ -15,7 +15,7 @@ abridge [clk_analog reset_analog load_analog] [clk rst_n preset_load] input_brid
 
 * forced pattern
 * X = 32*2 + 63 = 127 sits above comparator 3's transition (112) with t3 low,
-* so only comparator 3 steps up, one code every four conversions.
+* so only comparator 3 steps up, one code every two conversions once it starts.
 vhigh high_source 0 {vddd}
 rhigh high_source high 100
 vlow low_source 0 0
@@ -67,10 +67,12 @@ rtr23 tr23 0 100k
 
 .control
 set num_threads=1
-tran 1n 4u
+tran 1n 3u
 
 * comparator 6 at +3 and comparator 1 at -2 from the preset, comparator 3 at +5
 * The logic ignores the first 16 conversions after reset, so comparator 3 starts to move near 1.8 us.
+* Read back at 2.88 us, between its steps to +5 at 2.75 us and to +6 at 2.95 us, well before +7
+* would hide how often it steps.
 compose expected values -2 0 5 0 0 3
 let failures = 0
 let j = 0
@@ -79,7 +81,7 @@ repeat 6
   let k = 0
   repeat 4
     let bit = 4 * j + k
-    meas tran level find v(tr$&bit) at=3.98u
+    meas tran level find v(tr$&bit) at=2.88u
     if level > 0.9
       let code = code + 2^k
     end
