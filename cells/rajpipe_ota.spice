@@ -1,4 +1,4 @@
-* rajpipe_ota: folded-cascode OTA with PMOS input, double NMOS cascode and switched-capacitor CMFB
+* rajpipe_ota: folded-cascode OTA with PMOS input, double NMOS cascode, slew boost and switched-capacitor CMFB
 
 .subckt rajpipe_ota vdda vssa inp inn outp outn vcm phi1 phi1b phi2 phi2b vbp vbpc vbnc vbn pd
 
@@ -24,6 +24,20 @@ XPA ha vbpl vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.5
 XPB hb vbpl vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ matched to XPA
 XQA outn vbpc ha vdda sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 13 uA, three times the vbpc diode width
 XQB outp vbpc hb vdda sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XQA
+
+* slew boost
+* The folded branch carries far less than half the tail, so while the pair slews the rising output gets
+* only its PMOS source, and the folding node on that side climbs towards the tail. Its sensor then pulls
+* the booster gate down, and the booster adds its current to that output. XRA holds the gate at vdda
+* otherwise, so the booster draws nothing and adds no output conductance while the OTA settles.
+XSA boost_a fa vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, the booster starts with fa at 0.65 V at ss_cold and 0.52 V at ff_hot, against 0.17 and 0.30 V when settling
+XSB boost_b fb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XSA
+XMA boost_a boost_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, a quarter of the booster's W/L
+XMB boost_b boost_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMA
+XRA boost_a vdda vssa sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kOhm, so the sensor must sink about 2 uA before the booster conducts
+XRB boost_b vdda vssa sky130_fd_pr__res_high_po w=0.35 l=400 $ matched to XRA
+XUA outn boost_a vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 90 uA at ss_cold with fa at 1 V; at 4/0.5 um, the same ratio, the worst residue sample at ss_cold was 0.88 mV against 0.68
+XUB outp boost_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XUA
 
 * PMOS source bias
 * The sources get their own diode at a lower density than vbp. At the top of the swing at 1.7 V the
