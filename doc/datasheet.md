@@ -45,6 +45,20 @@ The defaults come from the model. A sweep of mu, delta and S at a back-end laten
 
 The logic ignores results while pd is high, for 16 conversions after pd falls or after reset (pd and rst_n load that count without a clock edge, so clk may stop during power-down) and while cal_en is low, clears every result in flight when pd rises or cal_en falls, and holds a comparator for one back-end latency after its code changes. Codes survive power-down and are cleared only by rst_n.
 
+## Behavioural model
+
+The model in `model/` follows the stage's equations, so the converter can be run for thousands of conversions where transistors manage a hundred. Each model bench first simulates the blocks at its own corner and takes its parameters from them.
+
+| part | what the model does | parameters from |
+|---|---|---|
+| residue | vres = (Ctotal / Cf) vin - vref sum s_j C_j / Cf, less vres / (1 + T(vres)) for the loop gain T, which falls parabolically in dB from mid-scale to +-0.5 V | `loop` deck at the corner (gain at mid-scale and at +-0.25 V a side) |
+| settling | slewing until the rest of the step is what the loop can follow, then two poles from the crossover and the phase margin, judged 40 ns into amplification | `loop` deck, and the input pair's tail current |
+| noise | kT/C of both sampling sides and the OTA's output noise divided by the stage gain | `.noise` of the amplification network, an estimate with ideal switches |
+| capacitors | each 7 x 7 um MIM unit drawn with 0.47 % / sqrt(W L), both sides apart | the kit's combined models |
+| comparators | offset, 1 mV rms of input noise (an estimate, not simulated), and the transition of each code -7 to +7 | bisection on the comparator cell at the taps of comparators 4, 5 and 6; comparators 1 to 3 are the same cell with sides swapped |
+| back end | ideal 6-bit quantiser of the residue over +-0.5 V, clipped at both ends | |
+| logic | a bit-true copy of `rajpipe_calibration`, which `logic_bench` checks against the RTL every clock | |
+
 ## Performance
 
 Every figure is from the CI run of 2026-12-21 on commit 595b600. Figures that involve the comparators or the ladder come from the extracted bank, the rest from schematics. The limits are the specification's. A row marked "budget" holds a figure that the design plan sets for one block.
