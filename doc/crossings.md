@@ -1,6 +1,6 @@
 # Corner crossings
 
-Each block's shortest bench at the crossings of the specification's ranges, outside CI. Run of 2026-12-21 05:42 UTC on commit d25d8ef, no mismatch, the drawn comparator extracted and the other blocks schematic, by `make crossings` (`signoff sim signoff/crossings.toml startup loop residue comparator clocks powerdown --corner ff_hot_low_supply_high_passives,ff_hot_low_supply,ss_cold_low_passives,ff_hot_logic_low,ss_cold_logic_high,ss_hot --samples 0 -j 7 --out build/crossings`, exit 0).
+Each block's shortest bench at the crossings of the specification's ranges, outside CI. Run of 2026-12-21 09:02 UTC on commit cd1b27f, no mismatch, the drawn comparator extracted and the other blocks schematic, by `make crossings` (`signoff sim signoff/crossings.toml startup loop residue comparator clocks powerdown --corner ff_hot_low_supply_high_passives,ff_hot_low_supply,ss_cold_low_passives,ff_hot_logic_low,ss_cold_logic_high,ss_hot --samples 0 -j 7 --out build/crossings`, exit 0).
 
 | corner | process | analog supply | logic supply | temperature | passives |
 |---|---|---|---|---|---|
@@ -15,45 +15,45 @@ Each block's shortest bench at the crossings of the specification's ranges, outs
 
 | corner | bias_startup (us, at most 1.0) | slow_us | fast_us | pd_us | current_ua | off_ua |
 |---|---|---|---|---|---|---|
-| ff_hot_low_supply_high_passives | 0.169606 met | 0 | 0.16961 | 0.14563 | 35.023 | 0.0564 |
-| ff_hot_low_supply | 0.13476 met | 0 | 0.13476 | 0.11037 | 49.298 | 0.056734 |
-| ss_cold_low_passives | 0.206271 met | 0 | 0.20627 | 0.16087 | 38.08 | 1.8344e-05 |
-| ff_hot_logic_low | 0.119856 met | 0 | 0.11986 | 0.10262 | 52.115 | 0.082808 |
-| ss_cold_logic_high | 0.269581 met | 0 | 0.26958 | 0.2112 | 27.852 | 1.8344e-05 |
-| ss_hot | 0.189469 met | 0 | 0.18947 | 0.16403 | 33.839 | 0.0011569 |
+| ff_hot_low_supply_high_passives | 0.145713 met | 0 | 0.13764 | 0.14571 | 35.023 | 0.0564 |
+| ff_hot_low_supply | 0.112173 met | 0 | 0.11008 | 0.1106 | 49.298 | 0.056734 |
+| ss_cold_low_passives | 0.187928 met | 0 | 0.18793 | 0.16015 | 38.08 | 1.8344e-05 |
+| ff_hot_logic_low | 0.102931 met | 0 | 0.099035 | 0.10286 | 52.115 | 0.082808 |
+| ss_cold_logic_high | 0.249481 met | 0 | 0.24948 | 0.21143 | 27.852 | 1.8344e-05 |
+| ss_hot | 0.168945 met | 0 | 0.16663 | 0.16438 | 33.839 | 0.0011569 |
 
 ## rajpipe_ota (`loop`)
 
 | corner | loop_gain (dB, at least 64) | ota_phase_margin (deg, at least 60) | ota_cm_phase_margin (deg, at least 60) | swing_gain_db | unity_mhz |
 |---|---|---|---|---|---|
-| ff_hot_low_supply_high_passives | 73.8001 met | 83.3767 met | 67.6312 met | 71.031 | 36.514 |
-| ff_hot_low_supply | 72.0053 met | 82.4128 met | 69.8051 met | 68.018 | 54.503 |
-| ss_cold_low_passives | 73.4428 met | 81.797 met | 67.9263 met | 71.934 | 60.804 |
-| ff_hot_logic_low | 73.0101 met | 82.179 met | 70.11 met | 68.134 | 56.837 |
-| ss_cold_logic_high | 74.8552 met | 83.1191 met | 66.452 met | 73.486 | 39.76 |
-| ss_hot | 72.7099 met | 83.0821 met | 67.8851 met | 70.498 | 36.538 |
+| ff_hot_low_supply_high_passives | 73.7997 met | 83.2466 met | 67.4282 met | 71.031 | 36.229 |
+| ff_hot_low_supply | 72.005 met | 82.283 met | 69.648 met | 68.017 | 53.946 |
+| ss_cold_low_passives | 73.4425 met | 81.7047 met | 67.9299 met | 71.933 | 60.125 |
+| ff_hot_logic_low | 73.0098 met | 82.0445 met | 69.9228 met | 68.134 | 56.303 |
+| ss_cold_logic_high | 74.8547 met | 83.0221 met | 66.4241 met | 73.486 | 39.415 |
+| ss_hot | 72.7096 met | 82.9685 met | 67.8044 met | 70.498 | 36.228 |
 
 ## rajpipe_mdac (`residue`)
 
 | corner | error_mv | offset_mv | worst_code |
 |---|---|---|---|
-| ff_hot_low_supply_high_passives | 0.4 | 0.005 | 6 |
-| ff_hot_low_supply | 0.215 | -0.003 | 0 |
-| ss_cold_low_passives | 0.224 | -0.002 | 6 |
-| ff_hot_logic_low | 0.349 | 0.003 | 6 |
-| ss_cold_logic_high | 0.332 | 0.015 | 6 |
-| ss_hot | 0.36 | 0.008 | 6 |
+| ff_hot_low_supply_high_passives | 0.143 | -0.004 | 0 |
+| ff_hot_low_supply | 0.203 | -0.001 | 0 |
+| ss_cold_low_passives | 0.223 | -0.001 | 6 |
+| ff_hot_logic_low | 0.329 | 0 | 0 |
+| ss_cold_logic_high | 0.091 | 0.001 | 1 |
+| ss_hot | 0.155 | 0.002 | 6 |
 
 ## rajpipe_comparator (`comparator`)
 
 | corner | comparator_energy (fJ, at most 150) | step_min_mv | step_max_mv | decision_ns | offset_mv |
 |---|---|---|---|---|---|
-| ff_hot_low_supply_high_passives | 459.888 missed | 14.268 | 27.854 | 1.5051 | -1.2555 |
-| ff_hot_low_supply | 459.809 missed | 14.451 | 27.854 | 1.5122 | -1.3282 |
-| ss_cold_low_passives | 438.326 missed | 8.7598 | 19.225 | 2.7788 | -1.4926 |
-| ff_hot_logic_low | 552.235 missed | 14.818 | 28.404 | 1.4831 | -0.99206 |
-| ss_cold_logic_high | 473.72 missed | 9.127 | 20.326 | 2.6363 | -1.6102 |
-| ss_hot | 446.966 missed | 11.33 | 20.877 | 2.7865 | -1.3915 |
+| ff_hot_low_supply_high_passives | 384.471 missed | 20.693 | 41.623 | 1.2624 | -1.5236 |
+| ff_hot_low_supply | 384.381 missed | 20.693 | 41.623 | 1.2619 | -1.4855 |
+| ss_cold_low_passives | 364.848 missed | 11.697 | 27.854 | 2.3632 | -1.1588 |
+| ff_hot_logic_low | 461.897 missed | 21.244 | 42.174 | 1.2385 | -1.5407 |
+| ss_cold_logic_high | 395.669 missed | 12.248 | 29.506 | 2.2368 | -1.1344 |
+| ss_hot | 373.402 missed | 16.104 | 30.424 | 2.3237 | -1.2513 |
 
 ## rajpipe_clocks (`clocks`)
 
@@ -70,24 +70,24 @@ Each block's shortest bench at the crossings of the specification's ranges, outs
 
 | corner | powerdown_current (uA, at most 2) | digital_ua | trim_bits_high |
 |---|---|---|---|
-| ff_hot_low_supply_high_passives temp=85 vddd=1.7 | 0.789346 met | 0.22829 | 24 |
-| ff_hot_low_supply_high_passives temp=85 vddd=1.9 | 0.864741 met | 0.30364 | 24 |
-| ff_hot_low_supply temp=85 vddd=1.7 | 0.788413 met | 0.22831 | 24 |
-| ff_hot_low_supply temp=85 vddd=1.9 | 0.863883 met | 0.30364 | 24 |
-| ss_cold_low_passives temp=85 vddd=1.7 | 0.032604 met | 0.010879 | 24 |
-| ss_cold_low_passives temp=85 vddd=1.9 | 0.0337208 met | 0.011142 | 24 |
-| ff_hot_logic_low temp=85 vddd=1.7 | 1.03625 met | 0.22941 | 24 |
-| ff_hot_logic_low temp=85 vddd=1.9 | 1.11199 met | 0.30436 | 24 |
-| ss_cold_logic_high temp=85 vddd=1.7 | 0.0322915 met | 0.010309 | 24 |
-| ss_cold_logic_high temp=85 vddd=1.9 | 0.0339322 met | 0.011182 | 24 |
-| ss_hot temp=85 vddd=1.7 | 0.0322915 met | 0.010309 | 24 |
-| ss_hot temp=85 vddd=1.9 | 0.0339322 met | 0.011182 | 24 |
+| ff_hot_low_supply_high_passives temp=85 vddd=1.7 | 0.790723 met | 0.22923 | 24 |
+| ff_hot_low_supply_high_passives temp=85 vddd=1.9 | 0.86614 met | 0.30429 | 24 |
+| ff_hot_low_supply temp=85 vddd=1.7 | 0.789827 met | 0.22928 | 24 |
+| ff_hot_low_supply temp=85 vddd=1.9 | 0.865288 met | 0.30429 | 24 |
+| ss_cold_low_passives temp=85 vddd=1.7 | 0.0321146 met | 0.010175 | 24 |
+| ss_cold_low_passives temp=85 vddd=1.9 | 0.0336202 met | 0.010699 | 24 |
+| ff_hot_logic_low temp=85 vddd=1.7 | 1.03735 met | 0.23111 | 24 |
+| ff_hot_logic_low temp=85 vddd=1.9 | 1.11305 met | 0.30488 | 24 |
+| ss_cold_logic_high temp=85 vddd=1.7 | 0.0321423 met | 0.010068 | 24 |
+| ss_cold_logic_high temp=85 vddd=1.9 | 0.0337409 met | 0.010658 | 24 |
+| ss_hot temp=85 vddd=1.7 | 0.0321423 met | 0.010068 | 24 |
+| ss_hot temp=85 vddd=1.9 | 0.0337409 met | 0.010658 | 24 |
 
 ## Misses
 
-- comparator_energy at ff_hot_low_supply_high_passives: 459.888 fJ (at most 150) (stretch row, gates nothing)
-- comparator_energy at ff_hot_low_supply: 459.809 fJ (at most 150) (stretch row, gates nothing)
-- comparator_energy at ss_cold_low_passives: 438.326 fJ (at most 150) (stretch row, gates nothing)
-- comparator_energy at ff_hot_logic_low: 552.235 fJ (at most 150) (stretch row, gates nothing)
-- comparator_energy at ss_cold_logic_high: 473.72 fJ (at most 150) (stretch row, gates nothing)
-- comparator_energy at ss_hot: 446.966 fJ (at most 150) (stretch row, gates nothing)
+- comparator_energy at ff_hot_low_supply_high_passives: 384.471 fJ (at most 150) (stretch row, gates nothing)
+- comparator_energy at ff_hot_low_supply: 384.381 fJ (at most 150) (stretch row, gates nothing)
+- comparator_energy at ss_cold_low_passives: 364.848 fJ (at most 150) (stretch row, gates nothing)
+- comparator_energy at ff_hot_logic_low: 461.897 fJ (at most 150) (stretch row, gates nothing)
+- comparator_energy at ss_cold_logic_high: 395.669 fJ (at most 150) (stretch row, gates nothing)
+- comparator_energy at ss_hot: 373.402 fJ (at most 150) (stretch row, gates nothing)
