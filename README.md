@@ -27,7 +27,7 @@ The blocks are hand-written SPICE subcircuits under `cells/`, one block a file. 
 | block | what it holds |
 |---|---|
 | `rajpipe_bias` | constant-gm loop on a `res_high_po` resistor around an lvt PMOS replica of the OTA input device, start-up injector, pd level shift to vdda (pda, pdab), power-down clamps, vcmi divider with 1.8 pF of MIM decoupling |
-| `rajpipe_ota` | fully differential folded cascode with an lvt PMOS input pair, double NMOS cascodes and a switched-capacitor CMFB, outputs and CMFB control held at vcm in power-down |
+| `rajpipe_ota` | fully differential folded cascode with an lvt PMOS input pair, double NMOS cascodes, a slew boost on each folding node and a switched-capacitor CMFB, outputs and CMFB control held at vcm in power-down |
 | `rajpipe_mdac` | flip-around array of 7 x 7 um MIM units (Cf = 2 units, one unit per comparator), bootstrapped input and flip switches, NMOS summing-node switches at vcmi, lvt reference switches, output short in phi1 |
 | `rajpipe_comparator` | four-input StrongARM with an lvt input group, 4-bit sign-magnitude MOS-capacitor trim on the integration nodes, trim decoding and decision latch on vddd; drawn |
 | `rajpipe_ladder` | 16-segment `res_high_po` ladder on its own pins with a dummy segment at each end, power-down switch, tap decoupling; drawn |
@@ -82,7 +82,9 @@ and the tests (the unit tests, the d_cosim smoke test and the whole sign-off of 
 
 `make check` runs `signoff run` on `signoff/rajpipe.toml` (every row of the specification, with the drawn bank extracted) and on `signoff/rajpipe_bank.toml` (DRC, LVS and extraction of the drawn bank and its own row). `.ci/run` installs what it needs, runs `make check`, remakes the residue plot from that run under `build/plots/` and prints `signoff/pending`.
 
-Longer runs are make targets whose results are committed under `doc/`: `make crossings` runs each block's shortest bench at the corner crossings (`doc/crossings.md`), `make residue-corners` runs the residue bench's mismatch samples at ss_cold and ff_hot (`doc/residue_corners.md`), and `make plots` remakes the datasheet plots.
+`make logic` runs the calibration logic's Verilator bench and Icarus reset test alone, and `make flow` takes the logic through the stock OpenROAD flow as its bench does.
+
+Longer runs are make targets whose results are committed under `doc/`: `make crossings` runs each block's shortest bench at the corner crossings (`doc/crossings.md`), `make residue-corners` runs the residue bench's mismatch samples at ss_cold and ff_hot (`doc/residue_corners.md`), `make linearity` gives the model's INL and DNL over a slow ramp (`doc/linearity.md`), `tools/calibration_choice.py` sweeps the calibration registers on the model (`doc/calibration_choice.md`), and `make plots` remakes the datasheet plots.
 
 ## Layout of the repository
 
@@ -90,6 +92,9 @@ Longer runs are make targets whose results are committed under `doc/`: `make cro
 |---|---|
 | `cells/` | the SPICE subcircuits |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
+| `tb/` | the logic's Verilator bench and Icarus reset test |
+| `flow/` | the OpenROAD flow settings and timing script of the logic |
+| `model/` | the behavioural model of the stage, with the bit-true copy of the logic |
 | `benches/` | the ngspice decks and their measurement scripts |
 | `measure/` | measurement code of the benches, with tests in `tests/` |
 | `signoff/` | the sign-off configurations, the corner crossings, the locked limits and the pending list |
