@@ -27,12 +27,11 @@ def offset_cases(trim):
     for sign in (1, -1):
         cases.append(sign * LARGEST_OFFSET * np.array([1, -1, 1, -1, 1, -1]))
     for k in range(0, 8):
-        shifts = -trim.shift(np.full(6, k))
-        offsets = 0.0405 + shifts
-        if np.any(offsets > LARGEST_OFFSET):
+        above = 0.0405 - trim.shift(np.full(6, k))
+        below = -0.0405 - trim.shift(np.full(6, -k))
+        if np.any(above > LARGEST_OFFSET) or np.any(below < -LARGEST_OFFSET):
             break
-        cases.append(offsets)
-        cases.append(-0.0405 + trim.shift(np.full(6, -k)))
+        cases += [above, below]
     return cases
 
 
