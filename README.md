@@ -36,37 +36,43 @@ The blocks are hand-written SPICE subcircuits under `cells/`, one block a file. 
 
 ## Results
 
-Every figure is from the CI run of 2026-12-21 on a clean clone of commit 595b600 (`.ci/run`, which runs `make check` and so `signoff run` on both configurations), unless a line names another run. The comparator bank is drawn, so every row that involves the comparators or the ladder (the whole-stage rows, `transitions`, `comparator` and the bank row) simulates the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads. `signoff/rajpipe.toml` ended in SIGNOFF OPEN, with every failure on `signoff/pending`, and `signoff/rajpipe_bank.toml` in SIGNOFF PASS. The model, the logic's own bench, reset test and flow are not built yet.
+Every figure is from the CI run of 2026-12-21 on a clean clone of commit 834e39f (`.ci/run`, which runs `make check` and so `signoff run` on both configurations), unless a line names another run. The comparator bank is drawn, so every row that involves the comparators or the ladder (the whole-stage rows, `transitions`, `comparator`, the model's trim steps and the bank row) simulates the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads. The model rows come from the behavioural model with parameters from block simulations at each corner. `signoff/rajpipe.toml` ended in SIGNOFF OPEN, with every failure on `signoff/pending`, and `signoff/rajpipe_bank.toml` in SIGNOFF PASS.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | SNDR, full-scale sine, whole stage with logic (`sine`, extracted bank) | at least 46 dB | 50.14 | 50.10 | 49.91 | met |
-| residue error 40 ns into amplification, every code near +-0.47 V (`stage`, extracted bank) | at most 1.6 mV | 0.185 | 0.317 | 0.219 | met |
-| residue error less the common offset, 10 mismatch samples (`residue`) | at most 1.6 mV | 0.262 to 0.776 | | | met |
-| calibrated transition error, 10 mismatch samples (`transitions`, extracted bank) | at most 40 mV | 14.6 | 38.7 | 14.6 | met |
-| raw transition error at code zero, 10 samples (stretch, extracted bank) | at most 150 mV | 144.9 | 149.6 | 142.6 | met |
+| residue error 40 ns into amplification, every code near +-0.47 V (`stage`, extracted bank) | at most 1.6 mV | 0.176 | 0.107 | 0.203 | met |
+| residue error less the common offset, 10 mismatch samples (`residue`) | at most 1.6 mV | 0.167 to 0.521 | | | met |
+| calibrated transition error, 10 mismatch samples (`transitions`, extracted bank) | at most 40 mV | 14.1 | 14.6 | 16.4 | met |
+| raw transition error at code zero, 10 samples (stretch, extracted bank) | at most 150 mV | 87.9 | 95.7 | 84.0 | met |
 | loop gain (`loop`) | at least 64 dB | 74.5 | 74.9 | 73.0 | met |
-| differential phase margin (`loop`) | at least 60 deg | 82.1 | 83.1 | 82.2 | met |
-| common-mode phase margin (`loop`) | at least 60 deg | 67.9 | 66.5 | 70.1 | met |
-| bias start-up, four cases (`startup`) | at most 1 us | 0.179 | 0.270 | 0.120 | met |
+| differential phase margin (`loop`) | at least 60 deg | 82.0 | 83.0 | 82.0 | met |
+| common-mode phase margin (`loop`) | at least 60 deg | 67.8 | 66.4 | 69.9 | met |
+| bias start-up, four cases (`startup`) | at most 1 us | 0.165 | 0.249 | 0.103 | met |
 | wake-up after 2 us of power-down with clk stopped (`wake`) | at most 1 us | 0.122 | 0.223 | 0.222 | met |
 | code bits changed across power-down (`wake`) | 0 | 0 | 0 | 0 | met |
 | wake-up after a long power-down, floating nodes at either rail (`wake_long`, project row) | at most 1 us | 0.222 | 0.223 | 0.322 | met |
 | code bits changed across a long power-down (`wake_long`, project row) | 0 | 0 | 0 | 0 | met |
-| largest voltage across a bootstrap device (`wake_long`, project row) | at most 1.95 V | 2.107 | 1.986 | 2.248 | missed, listed |
-| power-down current at 85 C, vddd at 1.7 and 1.9 V, every trim bit set (`powerdown`) | at most 2 uA | 0.171 | 0.034 | 1.112 | met |
-| power while converting (`stage`) | at most 5 mW | 0.412 | | | met |
+| largest voltage across a bootstrap device (`wake_long`, project row) | at most 1.95 V | 2.115 | 2.086 | 2.238 | missed, listed |
+| power-down current at 85 C, vddd at 1.7 and 1.9 V, every trim bit set (`powerdown`) | at most 2 uA | 0.171 | 0.034 | 1.113 | met |
+| power while converting (`stage`) | at most 5 mW | 0.416 | | | met |
 | clock non-overlap (`clocks`, project row, also 2.21 ns at ss_hot) | at least 1 ns | 1.57 | 1.91 | 1.31 | met |
 | phi1e lead on phi1 (`clocks`, project row, also 0.495 ns at ss_hot) | 0.3 to 0.5 ns | 0.366 | 0.447 | 0.312 | met |
-| comparator energy per decision (stretch, extracted) | at most 150 fJ | 499 | 438 | 581 | missed |
-| systematic transition error of the bank at code zero (`bank`, extracted, bank configuration) | at most 5 mV | 4.21 | 3.48 | 4.58 | met |
+| comparator energy per decision (stretch, extracted) | at most 150 fJ | 416 | 365 | 485 | missed |
+| convergence from offsets up to +-150 mV, L = 1 and 4 (`model_calibration`, model, extracted trim steps) | at most 1000 conversions | 838 | not converged | 834 | missed at ss_cold, listed |
+| SNDR with mismatch and noise after calibration, 4096 points (`model_sndr`, model) | at least 46 dB | 49.58 | 49.62 | 49.53 | met |
+| model against transistors, residue of every code (`model_match`) | at most 1 mV | 0.101 | 0.100 | 0.130 | met |
+| logic against its bit-true model, 17 cases (`logic_bench`) | 0 failures | 0 | | | met |
+| unknown outputs after reset (`logic_reset`, Icarus) | 0 | 0 | | | met |
+| setup slack at 10 MHz, slow and fast corners, 5 % derate, routed (`logic_flow`) | at least 0 ns | 65.48 | | | met |
+| hold slack, same run (`logic_flow`) | at least 0 ns | 0.144 | | | met |
+| detailed-route DRC and antenna violations (`logic_flow`) | 0 | 0 | | | met |
+| systematic transition error of the bank at code zero (`bank`, extracted, bank configuration) | at most 5 mV | 4.09 | 3.11 | 4.58 | met |
 | DRC (KLayout and Magic) and LVS of the comparator, the ladder and the bank | clean, matched | | | | met |
-| convergence, model SNDR, model agreement | | | | | not built |
-| logic bench, reset test, setup and hold slack, routing | | | | | not built |
 
-The power-down current counts the logic supply too, because the comparators' latches and trim decoders and the clock generator run on vddd. The three planted faults were caught in that run: the n-side CMFB sense capacitor tied to outp (`loop_gain`), the start-up injector's pull-down removed (`bias_startup`), and two ladder taps swapped in the layout script (`lvs` of the ladder). The drawn comparator is 1450 um² and the bank 30179 um².
+The power-down current counts the logic supply too, because the comparators' latches and trim decoders and the clock generator run on vddd. The five planted faults were caught in that run: the n-side CMFB sense capacitor tied to outp (`loop_gain`), the start-up injector's pull-down removed (`bias_startup`), the OTA's NMOS cascode gates tied to vdda, which the model carries into its SNDR (`sndr`, 21.0 to 33.8 dB over the three corners), the hold after a code change removed from the logic (`logic_bench`), and two ladder taps swapped in the layout script (`lvs` of the ladder). The drawn comparator is 1588 um² and the bank 29419 um².
 
-The whole CI run took 17 minutes of wall time on eight cores. Outside CI, `make crossings` (commit d25d8ef, the same circuits) found every row met at the six crossings except the stretch energy row, after the early phase was mended at ss, 1.7 V, 85 C and kept as the project corner ss_hot, and `make residue-corners` (commit d25d8ef) found the ten mismatch samples within 0.50 mV at ff_hot but three of ten over 1.6 mV at ss_cold, up to 8.2 mV. Both are recorded in `doc/`, and the misses that remain stand on `signoff/pending` with their analysis: the bootstrap stress, the residue with mismatch at ss_cold, the drawn comparator's slower decision and shorter trim steps, and the comparator's raw offset sigma, which `transitions` does not print.
+The whole CI run took 19 minutes of wall time on eight cores. Outside CI, `make crossings` (commit cd1b27f, the same circuits) found every row met at the six crossings except the stretch energy row, and `make residue-corners` (commit cd1b27f) found the ten mismatch samples within 0.74 mV at ss_cold and 0.55 mV at ff_hot. The raw offset of each comparator over the ten samples of `transitions` has a sigma of 22.8 to 49.7 mV in the CI run, inside the 15 to 50 mV that the design plan budgets. The misses that remain stand on `signoff/pending` with their analysis: the bootstrap stress, the drawn comparator's slower decision and shorter trim steps, which keep 150 mV offsets out of reach at ss_cold and so stop the model's convergence there, and `transitions`, which still starts from a trim search on transistors rather than from the model's codes.
 
 ## Getting started
 
