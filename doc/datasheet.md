@@ -61,37 +61,52 @@ The model in `model/` follows the stage's equations, so the converter can be run
 
 ## Performance
 
-Every figure is from the CI run of 2026-12-21 on commit 595b600. Figures that involve the comparators or the ladder come from the extracted bank, the rest from schematics. The limits are the specification's. A row marked "budget" holds a figure that the design plan sets for one block.
+Every figure is from the CI run of 2026-12-21 on commit 834e39f unless a line names another run. Figures that involve the comparators or the ladder come from the extracted bank, the model's from block simulations at each corner with the extracted comparator, and the rest from schematics. The limits are the specification's. A row marked "budget" holds a figure that the design plan sets for one block.
 
 | parameter | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
-| SNDR, full-scale sine at 0.78 MHz, 64 conversions | all corners | 49.91 | 50.14 | 50.10 | dB |
-| residue error, 40 ns into amplification, every code near +-0.47 V | all corners | | 0.185 | 0.317 | mV |
-| residue error less the common offset | 10 mismatch samples at tt | 0.262 | | 0.776 | mV |
-| calibrated comparator transition error | 10 mismatch samples a corner | | 14.6 | 38.7 | mV |
-| raw comparator transition error at code zero | 10 mismatch samples a corner | | 144.9 | 149.6 | mV |
-| systematic transition error of the drawn bank | code zero, no mismatch | | 4.21 | 4.58 | mV |
+| SNDR, full-scale sine at 0.78 MHz, 64 conversions | transistors, all corners | 49.91 | 50.14 | 50.10 | dB |
+| SNDR, full-scale coherent sine, 4096 points | model, mismatch and noise, after calibration, all corners | 49.53 | 49.58 | 49.62 | dB |
+| INL / DNL of the 8-bit code | model, slow ramp, tt (`make linearity`, commit 834e39f) | | 0.053 / 0.094 | | LSB |
+| residue error, 40 ns into amplification, every code near +-0.47 V | all corners | | 0.176 | 0.203 | mV |
+| residue error less the common offset | 10 mismatch samples at tt | 0.167 | | 0.521 | mV |
+| residue error less the common offset | 10 mismatch samples at ss_cold and ff_hot (`make residue-corners`, commit cd1b27f) | 0.169 | | 0.736 | mV |
+| model against transistors, residue of every code | all corners | | 0.101 | 0.130 | mV |
+| input-referred noise, kT/C and OTA | model estimate from `.noise`, all corners | 0.150 | 0.182 | 0.216 | mV rms |
+| calibrated comparator transition error | 10 mismatch samples a corner | | 14.1 | 16.4 | mV |
+| raw comparator transition error at code zero | 10 mismatch samples a corner | | 87.9 | 95.7 | mV |
+| raw offset sigma of one comparator (budget 15 to 50 mV) | 10 mismatch samples a corner | 22.8 | 34.0 pooled | 49.7 | mV |
+| convergence from offsets up to +-150 mV, L = 1 and 4 | model with the extracted trim steps; not converged at ss_cold, where +-7 codes reach only +110 and -91 mV | 834 | 838 | | conversions |
+| single trim step (budget 17 to 50 mV) | extracted, comparators 4 and 6, all corners | 11.5 | 17.2 to 36.7 | 45.5 | mV |
+| comparator decision at 1 mV (budget 1.5 ns) | extracted, all corners | 1.17 | 1.57 | 2.35 | ns |
+| systematic transition error of the drawn bank | code zero, no mismatch | | 4.09 | 4.58 | mV |
 | OTA loop gain, amplification network and next-stage load | all corners | 73.0 | 74.5 | 74.9 | dB |
 | loop gain with each output 0.25 V from mid-scale | all corners | 68.1 | 72.8 | 73.5 | dB |
-| differential / common-mode phase margin | all corners | 82.1 / 66.5 | 82.1 / 67.9 | | deg |
-| loop crossover | all corners | 39.8 | 47.1 | 56.8 | MHz |
-| OTA and bias supply current | all corners | 132 | 193 | 277 | uA |
-| bias start-up | slow ramp, fast ramp, pd release, zero-current state | | 0.179 | 0.270 | us |
+| differential / common-mode phase margin | all corners | 82.0 / 66.4 | 82.0 / 67.8 | | deg |
+| loop crossover | all corners | 39.4 | 46.7 | 56.3 | MHz |
+| bias start-up | slow ramp, fast ramp, pd release, zero-current state | | 0.165 | 0.249 | us |
 | wake-up to a settled residue | 2 us power-down / long power-down | | 0.122 | 0.322 | us |
-| power while converting | 10 MS/s | | 0.412 | | mW |
-| power-down current, every pin, trim bits set | 85 C, vddd 1.7 and 1.9 V | | 0.171 | 1.112 | uA |
-| largest voltage across a bootstrap device (project row, open) | long power-down and wake-up | 1.986 | 2.107 | 2.248 | V |
-| comparator energy per decision, vdda and vddd charge (stretch 150 fJ) | extracted, all corners | 438 | 499 | 581 | fJ |
+| power while converting | 10 MS/s | | 0.416 | | mW |
+| power-down current, every pin, trim bits set | 85 C, vddd 1.7 and 1.9 V | | 0.171 | 1.113 | uA |
+| largest voltage across a bootstrap device (project row, open) | long power-down and wake-up | 2.086 | 2.115 | 2.238 | V |
+| comparator energy per decision, vdda and vddd charge (stretch 150 fJ) | extracted, all corners | 365 | 416 | 485 | fJ |
 | clock non-overlap | all corners and ss_hot | 1.31 | 1.57 | 2.21 | ns |
+| logic setup / hold slack at 10 MHz | stock OpenROAD flow on sky130hd, slow and fast, 5 % derate, routed | | 65.48 / 0.144 | | ns |
 
-The comparator's trim steps, decision time and offset, schematic and extracted, are in the design notes "Comparator trim reach at ss_cold" and "Comparator layout: offset and speed from the wiring". In `make crossings` (commit 47df688) the extracted cell at ss, -40 C with low passives stepped by 8.8 to 19.2 mV and decided at 1 mV in 2.78 ns, against budgets of 17 to 50 mV and 1.5 ns.
+The comparator's schematic and extracted figures, and the attempts on its decision time and trim reach, are in the design notes "Comparator trim reach at ss_cold" and "Comparator layout: offset and speed from the wiring".
 
 ## Plots
 
-The spectrum and the residue are drawn by `tools/plots.py` from the tt run folders of the same CI run. The residue plot shows the `stage` bench's conversions, which trim presets take to about +-0.47 V on every code. The layout is drawn by `layout/rajpipe_bank.py --png` from the script itself.
+The transistor spectrum and the residue are drawn by `tools/plots.py` from the tt run folders of the same CI run, and so are the model's spectrum, the calibration and the trim steps, from the model benches' records. The residue plot shows the `stage` bench's conversions, which trim presets take to about +-0.47 V on every code. The layout is drawn by `layout/rajpipe_bank.py --png` from the script itself.
 
-![Spectrum of the 8-bit code](plots/sine_spectrum.png)
+![Spectrum of the 8-bit code on transistors](plots/sine_spectrum.png)
 
 ![Residue and its error 40 ns into amplification](plots/residue.png)
+
+![Spectrum of the model's 4096-point sine](plots/model_spectrum.png)
+
+![Calibration converging from offsets of 150 mV](plots/calibration.png)
+
+![Trim steps against code](plots/trim_steps.png)
 
 ![Layout of the comparator bank](plots/bank_layout.png)
