@@ -76,7 +76,7 @@ The whole CI run took 19 minutes of wall time on eight cores. Outside CI, `make 
 
 ## Getting started
 
-The project needs the tools of this machine kind: ngspice 45 with XSPICE, Verilator, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything failing stands on `signoff/pending`.
+The project needs the tools of this machine kind: ngspice 45 with XSPICE, Verilator, Icarus Verilog, Magic, netgen and KLayout, Yosys, OpenROAD and its stock flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything failing stands on `signoff/pending`.
 
 On a fresh machine, the main job (the whole stage converting a full-scale sine at the typical corner, printing its SNDR) is
 
