@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transitions of the six comparators on transistors: raw, trimmed and after the calibration logic."""
+"""Transitions of the six comparators on transistors: raw, and after the calibration logic from the model's codes."""
 import ctypes
 import ctypes.util
 import os
@@ -16,20 +16,34 @@ from measure.backend import logic_levels  # noqa: E402
 from measure.transitions import (  # noqa: E402
     COMPARATORS,
     code_bits,
-    code_for,
     code_from_bits,
     code_steps,
     ideal_transitions,
-    measured_step,
-    nearer,
     preset_word,
     read_decision,
     search_transitions,
     worst_error,
 )
+from model.comparators import Comparators  # noqa: E402
+from model.converter import Converter, conversions_to_converge, sine  # noqa: E402
+from model.stage import Capacitors, Loop  # noqa: E402
+from model_blocks import Corner, trim_table  # noqa: E402
 
 VCM = 0.9
-STEP_GUESS = 0.03
+MODEL_RECORD = 3000
+# an ideal loop, because only the decisions and the back-end code reach the logic
+IDEAL_LOOP = Loop(120.0, 120.0, 1000.0, 80.0, 1e6)
+
+
+def model_codes(offsets, table, vref):
+    """Codes the model's logic holds after a slow full-scale sine, from these transition errors.
+
+    The logic runs at the bench's latency of one conversion. Also returns the conversions the model
+    took to bring every transition within 40 mV, or None."""
+    comparators = Comparators(vref, numpy.array(offsets), table)
+    converter = Converter(vref, IDEAL_LOOP, Capacitors.ideal(), comparators, latency=1)
+    record = converter.run(sine(MODEL_RECORD, 7.3))
+    return list(converter.logic.codes), conversions_to_converge(record.errors)
 
 
 class SimulationError(RuntimeError):
@@ -132,7 +146,7 @@ def logic_library():
 
 # Logic run timing, in seconds. Each conversion evaluates while clk is low and resets while it
 # is high, much faster than the 10 MHz of the stage, which the logic does not notice.
-LOGIC_CONVERSIONS = 80
+LOGIC_CONVERSIONS = 100
 LOGIC_EVALUATE = 4e-9
 LOGIC_RESET = 2e-9
 LOGIC_PERIOD = LOGIC_EVALUATE + LOGIC_RESET
@@ -464,44 +478,20 @@ def main():
     bench.set_codes([0] * COMPARATORS)
     raw = bench.bisect([i - 0.2 for i in ideals], [i + 0.2 for i in ideals], 4e-3)
 
-    # trim search on transistors
-    # The behavioural comparator model does not exist yet, so the search runs on the cells. A first
-    # code from a nominal step gives each comparator its own step, and from that the nearest code.
-    first = [code_for(r - i, STEP_GUESS) for r, i in zip(raw, ideals)]
-    guess = [r - c * STEP_GUESS for r, c in zip(raw, first)]
-    trimming = [k for k in range(COMPARATORS) if first[k]]
-    at_first = list(raw)
-    bench.set_codes(first)
-    if trimming:
-        found = bench.retrim(first, guess, 0.05, trimming)
-        for k in trimming:
-            at_first[k] = found[k]
-    steps = [measured_step(r, t, c) if c else STEP_GUESS for r, t, c in zip(raw, at_first, first)]
-    second = [code_for(t - i, step, c) for t, i, step, c in zip(at_first, ideals, steps, first)]
-    best = [(c, t) for c, t in zip(first, at_first)]
-    moved = [k for k in range(COMPARATORS) if second[k] != first[k]]
-    if moved:
-        guess = [t - (c2 - c1) * step for t, c1, c2, step in zip(at_first, first, second, steps)]
-        at_second = bench.retrim(second, guess, 0.03, moved)
-        for k in moved:
-            best[k] = nearer(ideals[k], best[k], (second[k], at_second[k]))
-    codes = [c for c, _ in best]
-    trimmed = [t for _, t in best]
+    # codes the model converges to from these raw transitions
+    model_started = os.times()
+    table = trim_table(Corner())[0]
+    codes, converged = model_codes([r - i for r, i in zip(raw, ideals)], table, vref)
+    model_cpu = sum(os.times()[:4]) - sum(model_started[:4])
 
-    # calibration logic from the trimmed codes
+    # calibration logic from the model's codes
     logic_started = time.process_time()
     final, changes = run_calibration_logic(bench, codes)
     logic_cpu = time.process_time() - logic_started
 
-    # calibrated transitions
-    # A comparator whose code the logic kept has its transition from the search already.
-    calibrated = list(trimmed)
-    moved = [k for k in range(COMPARATORS) if final[k] != codes[k]]
-    if moved:
-        centre = [t - (f - c) * step for t, f, c, step in zip(trimmed, final, codes, steps)]
-        found = bench.retrim(final, centre, 0.06, moved)
-        for k in moved:
-            calibrated[k] = found[k]
+    # calibrated transitions, searched around where the model's table puts them
+    centres = [r + shift for r, shift in zip(raw, table.shift(numpy.array(final)))]
+    calibrated = bench.retrim(final, centres, 0.1, range(COMPARATORS))
 
     raw_worst, _ = worst_error(raw, ideals)
     calibrated_worst, _ = worst_error(calibrated, ideals)
@@ -514,12 +504,11 @@ def main():
     for j in range(COMPARATORS):
         print(f"logic_code{j + 1} = {final[j]}")
     print(f"logic_changes = {changes}")
-    for j in range(COMPARATORS):
-        if first[j]:
-            print(f"step{j + 1}_mv = {steps[j] * 1000:.3f}")
+    print(f"model_conversions = {converged if converged is not None else MODEL_RECORD + 1}")
     print(f"strobes = {bench.strobes}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"logic_cpu_s = {logic_cpu:.1f}")
-    print(f"cpu_s = {time.process_time() - started:.1f}")
+    print(f"cpu_s = {time.process_time() - started + model_cpu:.1f}")
     return 0
 
 
