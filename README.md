@@ -36,14 +36,14 @@ The blocks are hand-written SPICE subcircuits under `cells/`, one block a file. 
 
 ## Results
 
-Every figure is from the CI run of 2026-12-21 on a clean clone of commit 834e39f (`.ci/run`, which runs `make check` and so `signoff run` on both configurations), unless a line names another run. The comparator bank is drawn, so every row that involves the comparators or the ladder (the whole-stage rows, `transitions`, `comparator`, the model's trim steps and the bank row) simulates the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads. The model rows come from the behavioural model with parameters from block simulations at each corner. `signoff/rajpipe.toml` ended in SIGNOFF OPEN, with every failure on `signoff/pending`, and `signoff/rajpipe_bank.toml` in SIGNOFF PASS.
+Every figure is from the CI run of 2026-12-21 on a clean clone of commit 5deb48b (`.ci/run`, which runs `make check` and so `signoff run` on both configurations), unless a line names another run. The comparator bank is drawn, so every row that involves the comparators or the ladder (the whole-stage rows, `transitions`, `comparator`, the model's trim steps and the bank row) simulates the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads. The model rows come from the behavioural model with parameters from block simulations at each corner. `signoff/rajpipe.toml` ended in SIGNOFF OPEN, with every failure on `signoff/pending`, and `signoff/rajpipe_bank.toml` in SIGNOFF PASS.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | SNDR, full-scale sine, whole stage with logic (`sine`, extracted bank) | at least 46 dB | 50.14 | 50.10 | 49.91 | met |
 | residue error 40 ns into amplification, every code near +-0.47 V (`stage`, extracted bank) | at most 1.6 mV | 0.176 | 0.107 | 0.203 | met |
 | residue error less the common offset, 10 mismatch samples (`residue`) | at most 1.6 mV | 0.167 to 0.521 | | | met |
-| calibrated transition error, 10 mismatch samples (`transitions`, extracted bank) | at most 40 mV | 14.1 | 14.6 | 16.4 | met |
+| calibrated transition error after 100 conversions of the logic from the model's codes, 10 mismatch samples (`transitions`, extracted bank) | at most 40 mV | 20.6 | 22.1 | 20.8 | met |
 | raw transition error at code zero, 10 samples (stretch, extracted bank) | at most 150 mV | 87.9 | 95.7 | 84.0 | met |
 | loop gain (`loop`) | at least 64 dB | 74.5 | 74.9 | 73.0 | met |
 | differential phase margin (`loop`) | at least 60 deg | 82.0 | 83.0 | 82.0 | met |
@@ -72,7 +72,7 @@ Every figure is from the CI run of 2026-12-21 on a clean clone of commit 834e39f
 
 The power-down current counts the logic supply too, because the comparators' latches and trim decoders and the clock generator run on vddd. The five planted faults were caught in that run: the n-side CMFB sense capacitor tied to outp (`loop_gain`), the start-up injector's pull-down removed (`bias_startup`), the OTA's NMOS cascode gates tied to vdda, which the model carries into its SNDR (`sndr`, 21.0 to 33.8 dB over the three corners), the hold after a code change removed from the logic (`logic_bench`), and two ladder taps swapped in the layout script (`lvs` of the ladder). The drawn comparator is 1588 um² and the bank 29419 um².
 
-The whole CI run took 19 minutes of wall time on eight cores. Outside CI, `make crossings` (commit cd1b27f, the same circuits) found every row met at the six crossings except the stretch energy row, and `make residue-corners` (commit cd1b27f) found the ten mismatch samples within 0.74 mV at ss_cold and 0.55 mV at ff_hot. The raw offset of each comparator over the ten samples of `transitions` has a sigma of 22.8 to 49.7 mV in the CI run, inside the 15 to 50 mV that the design plan budgets. The misses that remain stand on `signoff/pending` with their analysis: the bootstrap stress, the drawn comparator's slower decision and shorter trim steps, which keep 150 mV offsets out of reach at ss_cold and so stop the model's convergence there, and `transitions`, which still starts from a trim search on transistors rather than from the model's codes.
+The whole CI run took 28 minutes of wall time on eight cores (27 min 41 s), against 19 minutes for the run of commit 834e39f before `transitions` started from the model's codes, because each of its 30 runs now measures the comparator's trim table for the model before it starts the logic. Every other figure of the two runs is the same. Outside CI, `make crossings` (commit cd1b27f, the same circuits) found every row met at the six crossings except the stretch energy row, and `make residue-corners` (commit cd1b27f) found the ten mismatch samples within 0.74 mV at ss_cold and 0.55 mV at ff_hot. The raw offset of each comparator over the ten samples of `transitions` has a sigma of 22.8 to 49.7 mV in the CI run, inside the 15 to 50 mV that the design plan budgets. The misses that remain stand on `signoff/pending` with their analysis: the bootstrap stress, the drawn comparator's slower decision and shorter trim steps, which keep 150 mV offsets out of reach at ss_cold and so stop the model's convergence there.
 
 ## Getting started
 

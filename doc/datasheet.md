@@ -61,19 +61,19 @@ The model in `model/` follows the stage's equations, so the converter can be run
 
 ## Performance
 
-Every figure is from the CI run of 2026-12-21 on commit 834e39f unless a line names another run. Figures that involve the comparators or the ladder come from the extracted bank, the model's from block simulations at each corner with the extracted comparator, and the rest from schematics. The limits are the specification's. A row marked "budget" holds a figure that the design plan sets for one block.
+Every figure is from the CI run of 2026-12-21 on commit 5deb48b unless a line names another run. Figures that involve the comparators or the ladder come from the extracted bank, the model's from block simulations at each corner with the extracted comparator, and the rest from schematics. The limits are the specification's. A row marked "budget" holds a figure that the design plan sets for one block.
 
 | parameter | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
 | SNDR, full-scale sine at 0.78 MHz, 64 conversions | transistors, all corners | 49.91 | 50.14 | 50.10 | dB |
 | SNDR, full-scale coherent sine, 4096 points | model, mismatch and noise, after calibration, all corners | 49.53 | 49.58 | 49.62 | dB |
-| INL / DNL of the 8-bit code | model, slow ramp, tt (`make linearity`, commit 834e39f) | | 0.053 / 0.094 | | LSB |
+| INL / DNL of the 8-bit code | model, slow ramp, tt (`make linearity`, commit 5deb48b) | | 0.053 / 0.094 | | LSB |
 | residue error, 40 ns into amplification, every code near +-0.47 V | all corners | | 0.176 | 0.203 | mV |
 | residue error less the common offset | 10 mismatch samples at tt | 0.167 | | 0.521 | mV |
 | residue error less the common offset | 10 mismatch samples at ss_cold and ff_hot (`make residue-corners`, commit cd1b27f) | 0.169 | | 0.736 | mV |
 | model against transistors, residue of every code | all corners | | 0.101 | 0.130 | mV |
 | input-referred noise, kT/C and OTA | model estimate from `.noise`, all corners | 0.150 | 0.182 | 0.216 | mV rms |
-| calibrated comparator transition error | 10 mismatch samples a corner | | 14.1 | 16.4 | mV |
+| calibrated comparator transition error | logic for 100 conversions from the model's codes, 10 mismatch samples a corner | 8.1 | 20.6 | 22.1 | mV |
 | raw comparator transition error at code zero | 10 mismatch samples a corner | | 87.9 | 95.7 | mV |
 | raw offset sigma of one comparator (budget 15 to 50 mV) | 10 mismatch samples a corner | 22.8 | 34.0 pooled | 49.7 | mV |
 | convergence from offsets up to +-150 mV, L = 1 and 4 | model with the extracted trim steps; not converged at ss_cold, where +-7 codes reach only +110 and -91 mV | 834 | 838 | | conversions |
