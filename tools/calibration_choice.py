@@ -66,6 +66,10 @@ def main():
     args = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    if dirty:
+        commit += " with uncommitted changes"
 
     rows = []
     for mu, delta, step in itertools.product((1, 2, 4), (3, 5, 7), (4, 6, 8)):
