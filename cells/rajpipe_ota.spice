@@ -36,7 +36,7 @@ XMA boost_a boost_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 XMB boost_b boost_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMA
 XRA boost_a vdda vssa sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kOhm, so the sensor must sink about 2 uA before the booster conducts
 XRB boost_b vdda vssa sky130_fd_pr__res_high_po w=0.35 l=400 $ matched to XRA
-XUA outn boost_a vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 90 uA at ss_cold with fa at 1 V; at 4/0.5 um, the same ratio, the worst residue sample at ss_cold was 0.88 mV against 0.68
+XUA outn boost_a vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 90 uA at ss_cold with fa at 1 V; 4/0.5 um at the same ratio left a worse worst residue sample at ss_cold
 XUB outp boost_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XUA
 
 * PMOS source bias

@@ -23,7 +23,9 @@ row is not met yet, "not built" means the covering run does not exist yet. Both 
        conversions, because each code step pulls the estimate back by more than the transition moved.
      - Serious
      - Register defaults mu = 4, S = 4, delta = 5, chosen on the model (``tools/calibration_choice.py``),
-       with the hold after a code change in the logic.
+       with the hold after a code change in the logic. The dead zone of 11 LSB (43 mV) is narrower than
+       the largest extracted step (45.5 mV at ff_hot), and the sweep shows that step ending within
+       13.4 mV with no code moving at rest.
      - ``model_calibration`` with each comparator's own measured steps and offsets up to 150 mV of both
        signs, the slowest included, at L = 1 and 4.
      - Met at tt and ff_hot (838 and 834 conversions). At ss_cold the extracted comparator's codes -7 and +7 reach only +110 and -91 mV, so offsets of 150 mV never come within 40 mV (listed), CI run of 2026-12-21 (commit 5deb48b)
@@ -222,7 +224,7 @@ built cells. The same columns apply.
      - Minor
      - The bench adds the strobe charge into the comparator's own gates and the vddd charge.
      - ``comparator`` (stretch row).
-     - Counted. The stretch row is missed with 365 to 485 fJ extracted, CI run of 2026-12-21 (commit 5deb48b)
+     - Counted. The stretch row is missed with 365 to 485 fJ extracted (listed), CI run of 2026-12-21 (commit 5deb48b)
    * - F11
      - The plot generator imported matplotlib, which the requirements did not install.
      - Minor

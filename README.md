@@ -58,7 +58,7 @@ Every figure is from the CI run of 2026-12-21 on a clean clone of commit 5deb48b
 | power while converting (`stage`) | at most 5 mW | 0.416 | | | met |
 | clock non-overlap (`clocks`, project row, also 2.21 ns at ss_hot) | at least 1 ns | 1.57 | 1.91 | 1.31 | met |
 | phi1e lead on phi1 (`clocks`, project row, also 0.495 ns at ss_hot) | 0.3 to 0.5 ns | 0.366 | 0.447 | 0.312 | met |
-| comparator energy per decision (stretch, extracted) | at most 150 fJ | 416 | 365 | 485 | missed |
+| comparator energy per decision (stretch, extracted) | at most 150 fJ | 416 | 365 | 485 | missed, listed |
 | convergence from offsets up to +-150 mV, L = 1 and 4 (`model_calibration`, model, extracted trim steps) | at most 1000 conversions | 838 | not converged | 834 | missed at ss_cold, listed |
 | SNDR with mismatch and noise after calibration, 4096 points (`model_sndr`, model) | at least 46 dB | 49.58 | 49.62 | 49.53 | met |
 | model against transistors, residue of every code (`model_match`) | at most 1 mV | 0.101 | 0.100 | 0.130 | met |

@@ -28,7 +28,7 @@ and the 8-bit code is X = 32 k + B, with B the back end's 6-bit code of vres ove
 
 ## Timing
 
-clk falling starts a conversion. phi1e opens the summing-node switches first and freezes the sampled charge, phi1 opens the input switches and the output short 0.31 to 0.45 ns later (0.495 ns at ss, 1.7 V, 85 C), and the comparators are strobed as phi1e falls. phi2 rises after a gap of at least 1.31 ns (ff_hot), Cf flips to the output and each DAC unit goes to vrefp or vrefn as its own comparator decides. The residue is judged 40 ns into amplification and sampled by the next stage at clk rising.
+clk falling starts a conversion. phi1e opens the summing-node switches first and freezes the sampled charge, phi1 opens the input switches and the output short 0.31 to 0.45 ns later (0.495 ns at ss, 1.7 V, 85 C), and the comparators are strobed as phi1e falls. phi2 rises after a gap of at least 1.31 ns (ff_hot; the lead and the gap from `clocks` in the CI run of 2026-12-21, commit 5deb48b), Cf flips to the output and each DAC unit goes to vrefp or vrefn as its own comparator decides. The residue is judged 40 ns into amplification and sampled by the next stage at clk rising.
 
 The calibration logic samples t and the back-end code at clk rising. The back-end code of conversion n arrives with the decisions of conversion n + 1 (a latency of one conversion in the benches), and the logic delays t to match.
 

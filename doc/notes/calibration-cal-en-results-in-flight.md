@@ -10,4 +10,4 @@ cal_en cleared only the valid bit that entered the delay line. The results alrea
 
 ## Fix
 
-cal_en low now flushes the whole line, as pd and the wake-up count do. When cal_en rises again, the first update comes L conversions later, from the first result decided with cal_en high. The bit-true model follows the logic, and the case passes.
+cal_en low now flushes the whole line, as pd and the wake-up count do. When cal_en rises again, the first update comes L conversions later, from the first result decided with cal_en high. The bit-true model follows the logic, and the case passes (`signoff sim signoff/rajpipe.toml logic_bench`, 2026-12-21, commit 2e66fc2, and every CI run since).
