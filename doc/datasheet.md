@@ -41,7 +41,7 @@ The calibration logic samples t and the back-end code at clk rising. The back-en
 | step | 4 | estimate correction when the code moves, LSB |
 | code j | 0 | comparator j's trim in -7 to +7, preset and read back as sign-magnitude |
 
-The defaults come from the model. A sweep of mu, delta and S at a back-end latency of 4 (`tools/calibration_choice.py`, recorded in `doc/calibration_choice.md`) found mu = 4 and S = 4 the only pair that converges within 1000 conversions with the smallest trim step measured (11.6 mV) and ends within 13.4 mV, with no code moving at rest, with the largest (45.5 mV).
+The defaults come from the model. A sweep of mu, delta and S at a back-end latency of 4 (`tools/calibration_choice.py`, recorded in "Choice of the calibration registers") found mu = 4 and S = 4 the only pair that converges within 1000 conversions with the smallest trim step measured (11.6 mV) and ends within 13.4 mV, with no code moving at rest, with the largest (45.5 mV).
 
 The logic ignores results while pd is high, for 16 conversions after pd falls or after reset (pd and rst_n load that count without a clock edge, so clk may stop during power-down) and while cal_en is low, clears every result in flight when pd rises or cal_en falls, and holds a comparator for one back-end latency after its code changes. Codes survive power-down and are cleared only by rst_n.
 
