@@ -283,3 +283,26 @@ built cells. The same columns apply.
      - Standard-Vt switches in the replica branches.
      - ``powerdown`` at ff_hot with vddd at both ends.
      - Met: as F4, CI run of 2026-12-21 (commit 5deb48b)
+
+Review of the drawn bank and the model
+--------------------------------------
+
+Case D3 comes from a reading of the drawn bank's landing. The same columns apply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 16 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - D3
+     - The input bootstrap drivers put more than 1.95 V across XMe at every rise of phi1, in normal
+       conversion too.
+     - Serious
+     - None carried yet, see F5.
+     - ``wake_long``
+     - Open: 2.238 V at ff_hot (listed), CI run of 2026-12-21 (commit 5deb48b)

@@ -41,7 +41,7 @@ Every figure is from the CI run of 2026-12-21 on a clean clone of commit 5deb48b
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | SNDR, full-scale sine, whole stage with logic (`sine`, extracted bank) | at least 46 dB | 50.14 | 50.10 | 49.91 | met |
-| residue error 40 ns into amplification, every code near +-0.47 V (`stage`, extracted bank) | at most 1.6 mV | 0.176 | 0.107 | 0.203 | met |
+| residue error 40 ns into amplification, every code near +-0.47 V, 100 fF of next-stage load a side (`stage`, extracted bank) | at most 1.6 mV | 0.176 | 0.107 | 0.203 | met |
 | residue error less the common offset, 10 mismatch samples (`residue`) | at most 1.6 mV | 0.167 to 0.521 | | | met |
 | calibrated transition error after 100 conversions of the logic from the model's codes, 10 mismatch samples (`transitions`, extracted bank) | at most 40 mV | 20.6 | 22.1 | 20.8 | met |
 | raw transition error at code zero, 10 samples (stretch, extracted bank) | at most 150 mV | 87.9 | 95.7 | 84.0 | met |
@@ -53,7 +53,7 @@ Every figure is from the CI run of 2026-12-21 on a clean clone of commit 5deb48b
 | code bits changed across power-down (`wake`) | 0 | 0 | 0 | 0 | met |
 | wake-up after a long power-down, floating nodes at either rail (`wake_long`, project row) | at most 1 us | 0.222 | 0.223 | 0.322 | met |
 | code bits changed across a long power-down (`wake_long`, project row) | 0 | 0 | 0 | 0 | met |
-| largest voltage across a bootstrap device (`wake_long`, project row) | at most 1.95 V | 2.115 | 2.086 | 2.238 | missed, listed |
+| largest voltage across a bootstrap device, at every rise of phi1 in conversion and after a long power-down, more with vddd above vdda (`wake_long`, project row) | at most 1.95 V | 2.115 | 2.086 | 2.238 | missed, listed |
 | power-down current at 85 C, vddd at 1.7 and 1.9 V, every trim bit set (`powerdown`) | at most 2 uA | 0.171 | 0.034 | 1.113 | met |
 | power while converting (`stage`) | at most 5 mW | 0.416 | | | met |
 | clock non-overlap (`clocks`, project row, also 2.21 ns at ss_hot) | at least 1 ns | 1.57 | 1.91 | 1.31 | met |

@@ -20,7 +20,7 @@ and the 8-bit code is X = 32 k + B, with B the back end's 6-bit code of vres ove
 | vrefp, vrefn | input | 1.15 V, 0.65 V | DAC reference, switching charge only |
 | ladder_top, ladder_bottom | input | 1.15 V, 0.65 V | comparator ladder reference, about 14 uA |
 | vcm | input | 0.9 V | output common mode and CMFB reference |
-| voutp, voutn | output | 0.9 V ± 0.25 V | residue, valid 40 ns after amplification starts |
+| voutp, voutn | output | 0.9 V ± 0.25 V | residue into the next stage's sampling capacitance of 100 fF a side, valid 40 ns after amplification starts |
 | clk | input | 10 MHz, 50 % | high samples, low amplifies |
 | pd | input | logic (vddd) | power-down, active high; level-shifted to vdda inside the bias, clk may stop while it is high |
 | t1 to t6 | output | logic | comparator decisions, held through the next sampling phase |
@@ -28,7 +28,7 @@ and the 8-bit code is X = 32 k + B, with B the back end's 6-bit code of vres ove
 
 ## Timing
 
-clk falling starts a conversion. phi1e opens the summing-node switches first and freezes the sampled charge, phi1 opens the input switches and the output short 0.31 to 0.45 ns later (0.495 ns at ss, 1.7 V, 85 C), and the comparators are strobed as phi1e falls. phi2 rises after a gap of at least 1.31 ns (ff_hot; the lead and the gap from `clocks` in the CI run of 2026-12-21, commit 5deb48b), Cf flips to the output and each DAC unit goes to vrefp or vrefn as its own comparator decides. The residue is judged 40 ns into amplification and sampled by the next stage at clk rising.
+clk falling starts a conversion. phi1e opens the summing-node switches first and freezes the sampled charge, phi1 opens the input switches and the output short 0.31 to 0.45 ns later (0.495 ns at ss, 1.7 V, 85 C), and the comparators are strobed as phi1e falls. phi2 rises after a gap of at least 1.31 ns (ff_hot; the lead and the gap from `clocks` in the CI run of 2026-12-21, commit 5deb48b), Cf flips to the output and each DAC unit goes to vrefp or vrefn as its own comparator decides. The residue is judged 40 ns into amplification and sampled by the next stage at clk rising. The residue holds only until phi2 falls, just after clk rises, so the next stage must open its sampling switch by clk rising.
 
 The calibration logic samples t and the back-end code at clk rising. The back-end code of conversion n arrives with the decisions of conversion n + 1 (a latency of one conversion in the benches), and the logic delays t to match.
 
@@ -61,7 +61,7 @@ The model in `model/` follows the stage's equations, so the converter can be run
 
 ## Performance
 
-Every figure is from the CI run of 2026-12-21 on commit 5deb48b unless a line names another run. Figures that involve the comparators or the ladder come from the extracted bank, the model's from block simulations at each corner with the extracted comparator, and the rest from schematics. The limits are the specification's. A row marked "budget" holds a figure that the design plan sets for one block.
+Every figure is from the CI run of 2026-12-21 on commit 5deb48b unless a line names another run. Figures that involve the comparators or the ladder come from the extracted bank, the model's from block simulations at each corner with the extracted comparator, and the rest from schematics. The limits are the specification's. A row marked "budget" holds a figure that the design plan sets for one block. The residue, loop and wake-up figures are with 100 fF a side of next-stage sampling capacitance. A heavier load slows the settling, and with 0.43 pF a side the residue error misses 1.6 mV at ss and 1.7 V.
 
 | parameter | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Every figure is from the CI run of 2026-12-21 on commit 5deb48b unless a line na
 | wake-up to a settled residue | 2 us power-down / long power-down | | 0.122 | 0.322 | us |
 | power while converting | 10 MS/s | | 0.416 | | mW |
 | power-down current, every pin, trim bits set | 85 C, vddd 1.7 and 1.9 V | | 0.171 | 1.113 | uA |
-| largest voltage across a bootstrap device (project row, open) | long power-down and wake-up | 2.086 | 2.115 | 2.238 | V |
+| largest voltage across a bootstrap device (project row, open) | every rise of phi1, in conversion and after a long power-down, and more with vddd above vdda | 2.086 | 2.115 | 2.238 | V |
 | comparator energy per decision, vdda and vddd charge (stretch 150 fJ) | extracted, all corners | 365 | 416 | 485 | fJ |
 | clock non-overlap | all corners and ss_hot | 1.31 | 1.57 | 2.21 | ns |
 | logic setup / hold slack at 10 MHz | stock OpenROAD flow on sky130hd, slow and fast, 5 % derate, routed | | 65.48 / 0.144 | | ns |
