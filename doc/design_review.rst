@@ -276,7 +276,7 @@ built cells. The same columns apply.
      - ``stage`` keeps 14 conversions. ``transitions`` starts the logic from the codes the model
        converges to and does no trim search on transistors.
      - The CI run's time in the README.
-     - Met: 28 minutes on eight cores, CI run of 2026-12-21 (commit 5deb48b)
+     - Open: 49 minutes and 328 CPU-minutes on eight cores, CI run of 2026-12-22 (commit 504932d), after 28 minutes in the CI run of 2026-12-21 (commit 5deb48b) (listed as D7)
    * - P7
      - An lvt replica in the bias could leak in power-down.
      - Minor
@@ -287,7 +287,9 @@ built cells. The same columns apply.
 Review of the drawn bank and the model
 --------------------------------------
 
-Case D3 comes from a reading of the drawn bank's landing. The same columns apply.
+Case D3 comes from a reading of the drawn bank's landing. The same columns apply. The review's other cases
+(D1, D2 and D4 to D7) and the unbuilt cases of the review of the plan's third revision (Q1 and Q4 to
+Q6) are not carried here yet and stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

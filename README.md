@@ -72,7 +72,7 @@ Every figure is from the CI run of 2026-12-21 on a clean clone of commit 5deb48b
 
 The power-down current counts the logic supply too, because the comparators' latches and trim decoders and the clock generator run on vddd. The five planted faults were caught in that run: the n-side CMFB sense capacitor tied to outp (`loop_gain`), the start-up injector's pull-down removed (`bias_startup`), the OTA's NMOS cascode gates tied to vdda, which the model carries into its SNDR (`sndr`, 21.0 to 33.8 dB over the three corners), the hold after a code change removed from the logic (`logic_bench`), and two ladder taps swapped in the layout script (`lvs` of the ladder). The drawn comparator is 1588 um² and the bank 29419 um².
 
-The whole CI run took 28 minutes of wall time on eight cores (27 min 41 s), against 19 minutes for the run of commit 834e39f before `transitions` started from the model's codes, because each of its 30 runs now measures the comparator's trim table for the model before it starts the logic. Every other figure of the two runs is the same. Outside CI, `make crossings` (commit cd1b27f, the same circuits) found every row met at the six crossings except the stretch energy row, and `make residue-corners` (commit cd1b27f) found the ten mismatch samples within 0.74 mV at ss_cold and 0.55 mV at ff_hot. The raw offset of each comparator over the ten samples of `transitions` has a sigma of 22.8 to 49.7 mV in the CI run, inside the 15 to 50 mV that the design plan budgets. The misses that remain stand on `signoff/pending` with their analysis: the bootstrap stress, and the drawn comparator's slower decision and shorter trim steps, which keep 150 mV offsets out of reach at ss_cold and so stop the model's convergence there.
+The whole CI run took 28 minutes of wall time on eight cores (27 min 41 s), against 19 minutes for the run of commit 834e39f before `transitions` started from the model's codes, because each of its 30 runs now measures the comparator's trim table for the model before it starts the logic. Every other figure of the two runs is the same. The clean-clone CI run of commit 504932d, which changed documents only, gave the same figures and took 49 minutes (328 CPU-minutes), over the 150 CPU-minutes that a two-core machine allows, so the run time stands on `signoff/pending`. Outside CI, `make crossings` (commit cd1b27f, the same circuits) found every row met at the six crossings except the stretch energy row, and `make residue-corners` (commit cd1b27f) found the ten mismatch samples within 0.74 mV at ss_cold and 0.55 mV at ff_hot. The raw offset of each comparator over the ten samples of `transitions` has a sigma of 22.8 to 49.7 mV in the CI run, inside the 15 to 50 mV that the design plan budgets. The misses that remain stand on `signoff/pending` with their analysis: the bootstrap stress, and the drawn comparator's slower decision and shorter trim steps, which keep 150 mV offsets out of reach at ss_cold and so stop the model's convergence there.
 
 ## Getting started
 
